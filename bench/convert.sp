@@ -27,8 +27,8 @@ VDRVD vdrvd 0 {vddd}
 VCK ck 0 pulse(0 {vdd} 0 20p 20p 188.333p 416.667p)
 XCKB ckv ck vdrv 0 sg13g2_buf_4
 
-* reference, one conversion every six cycles plus 6.5 ps
-VFR fr 0 pulse(0 {vddd} 14.95n 20p 20p 1.25n 2.5065n)
+* reference, one conversion every three cycles plus 6.5 ps
+VFR fr 0 pulse(0 {vddd} 34.95n 20p 20p 0.6n 1.2565n)
 XFRB fref fr vdrvd 0 sg13g2_buf_2
 
 * calibration logic inputs
@@ -67,17 +67,31 @@ XQ31 ql31 q31 vdrvd 0 sg13g2_inv_1
 
 XTDC ckv fref vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vctrl vdda vddd 0 tdc
 
-* the loop starts near its settled control voltage and settles for 15 ns before the sweep
-.param vctrl0={ternary_fcn(vdd < 1.1, vdd, ternary_fcn(vdd < 1.25, 0.72, 0.37))}
-.ic v(vctrl)={vctrl0} v(xtdc.xcore.xpfd.ready_l)=0
+* start value of vctrl: the control voltage at which the v-to-i carries about the lock current,
+* found for this corner by a dc sweep through a probe resistor that is opened for the transient
+IPROBE vdrv probe 72u
+XPROBE probe probe 0 0 sg13_lv_nmos w=2u l=0.5u
+RFORCE vctrl force 1e12
+VFORCE force 0 0
+.param vstart=0.5
+.ic v(vctrl)={vstart} v(xtdc.xcore.xpfd.ready_l)=0
 
-.tran 20p 175n
+* the loop settles for 35 ns before the sweep
+.tran 20p 116n
 .control
+alter rforce resistance=1
+dc vforce 0.3 0.7 0.01
+let gap = v(xtdc.xcore.vn) - v(probe)
+meas dc vfound when gap=0 cross=1
+alter rforce resistance=1e12
+alterparam vstart=$&vfound
+reset
+echo "vctrl_start = $&vfound"
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(vctrl)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
-meas tran vctrl_end avg v(vctrl) from=165n to=175n
+meas tran vctrl_end avg v(vctrl) from=106n to=116n
 .endc
 .end

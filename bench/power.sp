@@ -11,8 +11,6 @@ guatap power at 40 MS/s with the dll locked
 
 .param vdd=1.2 vddd=1.2
 
-.param vdd=1.2 vddd=1.2
-
 * supplies through package resistance, with board decoupling
 VA va 0 {vdd}
 RA va vdda 0.5
@@ -68,14 +66,33 @@ XQ31 ql31 q31 vdrvd 0 sg13g2_inv_1
 
 XTDC ckv fref vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vctrl vdda vddd 0 tdc
 
-* the loop starts near its settled control voltage
-.param vctrl0={ternary_fcn(vdd < 1.1, vdd, ternary_fcn(vdd < 1.25, 0.72, 0.37))}
-.ic v(vctrl)={vctrl0} v(xtdc.xcore.xpfd.ready_l)=0
+* start value of vctrl: the control voltage at which the v-to-i carries the lock current,
+* found for this corner by a dc sweep through a probe resistor that is opened for the transient
+IPROBE vdrv probe 72u
+XPROBE probe probe 0 0 sg13_lv_nmos w=2u l=0.5u
+RFORCE vctrl force 1e12
+VFORCE force 0 0
+.param vstart=0.5
+.ic v(vctrl)={vstart} v(xtdc.xcore.xpfd.ready_l)=0
 
 .tran 20p 60n
-.meas tran ia avg i(VA) from=10n to=60n
-.meas tran id avg i(VD) from=10n to=60n
-.meas tran power_mw param='-(ia*vdd + id*vddd)*1e3'
-.meas tran analog_mw param='-ia*vdd*1e3'
-.meas tran digital_mw param='-id*vddd*1e3'
+.control
+alter rforce resistance=1
+dc vforce 0.3 0.7 0.01
+let gap = v(xtdc.xcore.vn) - v(probe)
+meas dc vfound when gap=0 cross=1
+alter rforce resistance=1e12
+alterparam vstart=$&vfound
+reset
+echo "vctrl_start = $&vfound"
+run
+meas tran ia avg i(VA) from=10n to=60n
+meas tran id avg i(VD) from=10n to=60n
+let power = -(ia*v(va)[0] + id*v(vd)[0])*1e3
+let analog = -ia*v(va)[0]*1e3
+let digital = -id*v(vd)[0]*1e3
+echo "power_mw = $&power"
+echo "analog_mw = $&analog"
+echo "digital_mw = $&digital"
+.endc
 .end

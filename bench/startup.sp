@@ -1,15 +1,10 @@
 guatap start-up from a cold supply ramp, en tied to vddd
 
-.include ../spice/tdc.spice
 .include ../spice/bias.spice
 .include ../spice/pfd.spice
 .include ../spice/cp.spice
 .include ../spice/cp_amp.spice
 .include ../spice/vcdl.spice
-.include ../spice/fine_line.spice
-.include sampler_inputs.sp
-
-.param vdd=1.2 vddd=1.2
 
 .param vdd=1.2 vddd=1.2
 
@@ -29,16 +24,34 @@ VDRVD vdrvd 0 {vddd}
 VCK ck 0 pulse(0 {vdd} 0 20p 20p 188.333p 416.667p)
 XCKB ckv ck vdrv 0 sg13g2_buf_4
 
-XTDC ckv vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vctrl vdda 0 tdc_core
-XSI t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdda vddd 0 sampler_inputs
+* the coarse loop alone: the fine line and the sampler only load p0 to p7 and vn, vp here
+XBIAS vddd ready ipump iservo ibuffer ireplica vdda 0 bias
+XPFD p0 p8 ckb ready runb up upb dn dnb vdda 0 pfd
+XCP up upb dn dnb ready vctrl ipump vbp replica idle vdda 0 cp
+XSERVO replica vctrl vbp iservo vdda 0 cp_amp
+XBUFFER vctrl idle idle ibuffer vdda 0 cp_amp
+XVCDL ckv runb vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vp vbp_line replica_line vref_line vdda 0 vcdl
+XREPLICA replica_line vref_line vbp_line ireplica vdda 0 vcdl_replica_amp
 
-* the run ends 200 ns in, so a lock later than about 390 cycles after the origin reads as no lock
-.tran 20p 200n
+* slice buffer inputs, and the fine line's starving gates on vn and vp
+XS0 p0 s0 vdda 0 vcdl_input_dummy
+XS1 p1 s1 vdda 0 vcdl_input_dummy
+XS2 p2 s2 vdda 0 vcdl_input_dummy
+XS3 p3 s3 vdda 0 vcdl_input_dummy
+XS4 p4 s4 vdda 0 vcdl_input_dummy
+XS5 p5 s5 vdda 0 vcdl_input_dummy
+XS6 p6 s6 vdda 0 vcdl_input_dummy
+XS7 p7 s7 vdda 0 vcdl_input_dummy
+XFN 0 vn 0 0 sg13_lv_nmos w=5.8u l=0.5u ng=2 m=32
+XFP vdda vp vdda vdda sg13_lv_pmos w=11.6u l=0.5u ng=3 m=32
+
+* the run ends 250 ns in, so a lock later than about 570 cycles after the origin reads as no lock
+.tran 20p 250n
 .control
-save v(vramp) v(xtdc.xpfd.run) v(xtdc.p0) v(xtdc.p8) v(xtdc.xbias.vr) v(vctrl)
+save v(vramp) v(xpfd.run) v(p0) v(p8) v(xbias.vr) v(vctrl)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vramp) v(xtdc.xpfd.run) v(xtdc.p0) v(xtdc.p8) v(xtdc.xbias.vr)
+wrdata startup.dat v(vramp) v(xpfd.run) v(p0) v(p8) v(xbias.vr)
 .endc
 .end

@@ -3,15 +3,17 @@ guatap datasheet
 
 guatap measures the interval from the rising edge of the 40 MHz reference FREF
 back to the last rising edge of the 2.4 GHz DCO clock CKV. A DLL of eight
-current-starved stages locks one CKV period (416.7 ps) into eight 52.08 ps
-intervals, and four replica elements in each interval, loaded with 0, 1, 2 and
-3 unit capacitances, split every interval into four 13.02 ps steps. On each
-rising FREF edge 32 StrongARM flip-flops store the taps, and the word Q shows
-the converter's code as the position of its single ones-to-zeros boundary.
+current-mode differential stages locks one CKV period (416.7 ps) into eight
+52.08 ps intervals. Each phase passes an identical differential-to-CMOS
+converter, and four starved CMOS elements in each interval, loaded with 0, 1,
+2 and 3 unit capacitances, split every interval into four 13.02 ps steps. On
+each rising FREF edge 32 StrongARM flip-flops store the taps, and the word Q
+shows the converter's code as the position of its single ones-to-zeros
+boundary.
 
-This is the first transistor cut. No block is drawn, the Python model and the
-calibration logic are not built, and the slow corner does not lock (see
-Limitations).
+This is the second transistor cut, with the current-mode coarse line. No
+block is drawn, the Python model and the calibration logic are not built, and
+the rows that are still missed are listed under Limitations.
 
 Ports
 -----
@@ -73,15 +75,22 @@ periods.
 The taps are numbered from φ0: tap 4i+k is element k of interval i. An ideal
 word is a circular run of 16 ones and 16 zeros. As the FREF edge moves later
 against CKV, the code rises by one every 13.02 ps and wraps from 31 to 0 once a
-period. Even intervals present true CKV at their taps and odd intervals
-inverted CKV; each flip-flop compares its tap with an inverted copy of it, and
-the odd intervals swap the two inputs.
+period. Every tap presents true CKV, and each flip-flop compares its tap with
+an inverted copy made by a small local inverter.
+
+The coarse stages are NMOS pairs whose tail current the DLL sets through the
+V-to-I and VBN. A replica half-stage and its amplifier set the gate voltage
+VBP of the PMOS loads, so that the low level of every stage output sits half
+of VDDA below VDDA in DC. Two shaping stages ahead of stage 0 bring the edge
+from the CMOS input cell to the line's own swing, and a dummy stage loads φ8.
+The lock current is close to 80 uA per stage at every corner.
 
 Trim
 ----
 
-Each interval's fine span is set by a 4-bit bank of identical step cells on
-element 3, behind CMOS switches. Element 3 carries three units less half the
+Each interval's fine span is set by a 4-bit bank of binary-weighted step
+cells on element 3. A step cell is an NMOS and a PMOS gate capacitor, each
+switched on its channel side to the rail that inverts it. Element 3 carries three units less half the
 trim range, so the range is centred on code 7.5 and the 16 codes move the span
 both ways. The production trim procedure needs the calibration logic, which is
 not built yet, and is not given here.
@@ -94,9 +103,8 @@ The figures and the runs that made them are in the README's table.
 Limitations
 -----------
 
-- At ss, 1.08 V, -40 C the line cannot be made as short as one period, so the
-  DLL does not lock there.
-- The trim step and reach are below the specification's 1.6 ps and +-12 ps
-  at the typical corner.
-- The tap mismatch, the slice offsets and the linearity are not held to their
-  rows yet.
+- The DLL does not lock from a cold start at typical (see the design
+  failures), so the start-up rows are missed.
+- The trim reach is below +-12 ps at the typical corner.
+- Power is 7.63 mW at typical against 6 mW.
+- The tap mismatch and the linearity are not held to their rows yet.

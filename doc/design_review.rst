@@ -163,3 +163,143 @@ and fast corners unless a corner is given.
        445 ps. The stage, its side loads or the corner's start-up analysis
        must change.
      - startup at slow (pending)
+
+Review of the first transistor cut
+----------------------------------
+
+A second review worked through the simulated first cut and revised the plan
+to a current-mode coarse line. Its findings are numbered 13 to 30 as in that
+review. "Open" marks a finding whose fix is not in the present circuit or
+whose covering run does not pass yet; ``signoff/pending`` holds the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - A full-swing CMOS stage of this kit is 42 ps at ss, 1.08 V, so the
+       starved CMOS line was 547 ps at its fastest and could not lock at slow.
+     - high
+     - Current-mode stages: an NMOS pair starved on VBN, a poly load with a
+       PMOS on VBP, a replica setting the swing. The fastest stage is
+       31.1 ps at ss, -40 C and 35.9 ps at ss, 85 C.
+     - project row stage_fastest (stage bench at slow, -40 C and 85 C);
+       startup at slow
+   * - 14
+     - Odd slices were sampled 10.6 to 13 ps late against even ones, and code
+       19 never appeared at typical.
+     - high
+     - Every converter gives true CKV and every slice has the same polarity;
+       the sampler's swap is gone. Slice offsets are within 1.2 ps at typical
+       (fine bench, hand run).
+     - codes_typical; fine bench ``offset_ps_0`` to ``offset_ps_7``
+   * - 15
+     - READY fell back once during the ramp, so the start logic started twice.
+     - medium
+     - A keeper holds READY high once it has risen while EN is high.
+     - startup ``starts`` at every corner (printed; the project row is open)
+   * - 16
+     - Trim steps behind minimum switches moved the span by 1.24 ps and
+       saturated above code 8.
+     - high
+     - Open. Each step is a gate capacitor switched on its channel side; the
+       reach is still short of 12 ps upwards at typical.
+     - project row trim_reach; span_trimmed; trim_covers_mismatch
+   * - 17
+     - Benches started VCTRL from a value keyed to the supply.
+     - medium
+     - convert, fine and power find their start in their own deck: a DC sweep
+       through a probe resistor finds the VCTRL at which the V-to-I carries
+       the lock current, then the probe is opened for the transient.
+     - convert, fine, power (``vctrl_start`` printed)
+   * - 18
+     - The lock sat at the bottom of the VCTRL window at fast, where equal
+       pump pulses drift.
+     - medium
+     - Open. The lock is near 80 uA at every corner, which the V-to-I puts at
+       0.39 V at ff, 85 C, 0.51 V at typical and 0.63 V at ss, -40 C.
+     - phase_error at every corner
+   * - 19
+     - One whole sign-off took 2726 s on 8 cores and 236 CPU-minutes.
+     - medium
+     - The KLU solver, a convert sweep of three cycles per conversion
+       (96 ns instead of 175 ns), a fine bench of 1.25 ns per code and a
+       start-up bench without the fine line and sampler. The time of the
+       last whole run is in the README.
+     - the recorded time
+   * - 20
+     - Current-mode fine elements do not settle within a half period.
+     - high
+     - The fine elements are starved CMOS inverters behind one converter per
+       phase.
+     - fine bench at every corner
+   * - 21
+     - A sampler offset at a slow current-mode tap is 1.3 to 4.1 ps.
+     - medium
+     - CMOS taps with edges of 10 to 25 mV/ps.
+     - dnl_trimmed with the sampler's draws (model, not built)
+   * - 22
+     - Current-mode tap mismatch and power.
+     - high
+     - As 20: only the coarse stages and converters are current-mode.
+     - trim_covers_mismatch; power
+   * - 23
+     - A PMOS trim switch near VDDA opens over the bottom of a current-mode
+       swing at slow.
+     - medium
+     - CMOS taps; the switches sit on the capacitors' channel side at the
+       rail that inverts each capacitor.
+     - trim_reach at every corner
+   * - 24
+     - Large converter inputs carry 2.6 to 3.7 ps of static phase error per
+       sigma.
+     - high
+     - Converter inputs of 0.2 um2 per device. The skew bench with 20 samples
+       is not built (open).
+     - phase_error; skew row (pending)
+   * - 25
+     - A clamp set at fast leaves the slow corner short of its lock current.
+     - high
+     - The V-to-I's own headroom is the clamp: 160 uA at ss, 85 C and 172 uA
+       at ss, -40 C against a lock near 80 uA (DC sweeps of the V-to-I), so
+       at least twice the lock current. The startup bench does not print the
+       ratio yet (open).
+     - stage_fastest at slow; startup
+   * - 26
+     - VBP floated to VDDA before READY, so the first edges passed a line
+       longer than two periods.
+     - high
+     - An NMOS parks VBP at VSS (loads fully on) while READY is low.
+     - startup ``line_periods`` at every corner; the crossed-corner starts
+       with VBP at VDDA and 0 V are not built (open)
+   * - 27
+     - A single-ended converter never switched at slow and carried about 2 ps
+       of timing error.
+     - high
+     - A resistor-loaded pair, AC-coupled into two push-pull comparators held
+       at a fixed current; it switches at all five corners with 51 to 52 %
+       duty in the line (hand runs of the line at a fixed VCTRL).
+     - convert; startup; the skew bench is not built (open)
+   * - 28
+     - Tap 3 ended 31 to 35 mV short of its rail and the slice drew 0.375 mW.
+     - high
+     - Open. The present slice draws about 0.43 mW and tap 3 does not settle
+       within 5 mV at a 42 % duty cycle.
+     - fine bench residuals (not printed yet); power
+   * - 29
+     - Tails and the fine line's starving devices see different drain
+       voltages, so the fine step spreads over corners.
+     - medium
+     - Open. Tails are not cascoded; tails, diode and starving devices share
+       L = 0.5 um.
+     - fine_step_mean at every corner
+   * - 30
+     - A 0.7 um2 converter input slowed the stage past 52 ps.
+     - high
+     - Converter inputs of 1.5/0.13 um; the line locks near 80 uA.
+     - stage_fastest; startup

@@ -82,6 +82,31 @@ Odd slices late (open)
    it by less than 1 ps. Skewing the slice buffers' inverters broke the odd
    slices' swing. Not fixed.
 
+READY latched during the ramp
+   A keeper that held READY high once it had risen (so that the start logic
+   starts once) latched the false READY of the supply ramp. Cause: while the
+   bias core is still off its PMOS gate sits low, so the detector's PMOS copy
+   wins and READY follows the ramp from the first nanoseconds. VBP was then
+   not parked, followed VDDA through its decap, and the line ran with its
+   loads off for 40 ns. The converters saw 0.6 V per side, the start logic
+   counted edges of P8 before any of P0, and the typical start-up run of the
+   current-mode line never locked (the line settled at half a period). Fix for
+   now: the keeper is removed again, so READY dips once as in the first cut.
+   A detector that stays low until the core carries current is open.
+
+No lock from a cold start at typical (open)
+   With the current-mode line the typical start-up run (sign-off bench,
+   250 ns) restarts once when READY dips, then stays with P8 about 210 ps
+   after P0 to the end of the run, so there is no lock. A shorter hand run of
+   the same deck shows VCTRL leaving its clamp at VDDA after the second start
+   and falling at only 6 to 7 mV/ns, with both UP and DN pulsing every cycle.
+   At the clamp the line is about 210 ps long, close to half a period, where
+   the pump's UP pulse (the reset width, 126 ps, on an UP source that the
+   servo has not yet brought back from its parked value) nearly cancels the
+   DN pulse. The first edges of the AC-coupled converters after the gate
+   opens are also irregular (the first P0 interval is 524 ps), which the
+   edge-counted start does not expect. Not fixed.
+
 Start logic released twice during the ramp (open)
    In the sign-off run at typical with a 10 ns ramp, the start logic's run
    signal rose at 7.7 ns, when VDDA was 0.93 V and the line longer than two
@@ -96,6 +121,69 @@ Slow corner can't lock (open)
    twice the width with sixteen-fold starving devices still took 445 ps, and
    minimum side loads 444 ps. The bare inverter chain is 1.59 times slower
    there than at typical. Not fixed.
+
+Current-mode coarse line
+------------------------
+
+Line swing far below the replica's
+   With a 7/12 VDDA replica target, stages of a 1 um pair and 12 kOhm loads
+   ran at 52 ps with only 0.2 to 0.3 V of swing per side against the
+   replica's 0.5 V, and the converters behind them did not switch at typical
+   (hand runs of the line at a fixed VCTRL). Cause: at that current the stage
+   output is limited by its poly load and its own RC, so the line locked where
+   it was close to losing its amplitude. Fix: a 1.5 um pair and a replica
+   target of VDDA/2, which moves the lock to about 80 uA at every corner with
+   0.40 to 0.46 V of swing (chain of seven stages with real converters, tt,
+   ss at -40 C and ff at 85 C).
+
+Duty error growing along the line
+   With one tail per stage the converter outputs went from 59 to 75 % duty
+   between P0 and P8 at typical, and the converter delays drifted by 24 ps,
+   because each stage has a DC gain of about two. Fix: the tail is split in
+   two halves joined by 12 kOhm and 150 fF, so the DC gain is below one while
+   the capacitor shorts the degeneration at 2.4 GHz. The converter delays then
+   stay within 1 ps from P1 to P8 (hand run of the line at typical).
+
+Degeneration capacitor too small
+   A 30 fF capacitor across the degeneration left about 2 kOhm at 2.4 GHz,
+   close to 1/gm, and the line's swing stayed low. Fix: 150 fF.
+
+First interval long
+   With stage 0 driven by the full-swing input cell, P1 - P0 came out 61.6 ps
+   against 49 to 51 ps for the other intervals at typical. Cause: the first
+   stages need several stages to reach the line's own swing. Fix: two shaping
+   stages ahead of stage 0, with the same loads as the line.
+
+V-to-I current at the lock
+   The lock current is near 80 uA at every corner, but the V-to-I puts it at
+   0.51 V at typical, 0.63 V at ss, -40 C and 0.39 V at ff, 85 C (DC sweep of
+   the V-to-I), so at ff the lock sits 40 mV above the bottom of the VCTRL
+   window and at ss 100 mV below its top, not near mid-window. Open.
+
+Differential to CMOS converter at the slow corner (open)
+   Every converter tried switches at typical and fast, and none switched
+   cleanly at ss, 1.08 V, with a phase of 0.3 to 0.4 V swing near VDDA
+   (single-converter runs with ideal drive). At -40 C both device types need
+   about 0.5 V of gate drive, so an NMOS pair driven near VDDA cannot pull
+   its drains below about 0.5 V and a diode-connected PMOS load needs 0.6 to
+   0.84 V. The attempts were:
+
+   1. NMOS pair with PMOS diode loads mirrored into one push-pull node and
+      two inverters (the present converter): 170 to 250 ps at tt and ff,
+      no switching at ss, where the pair runs in triode.
+   2. Folded cascode, with and without a restoring resistor between the fold
+      nodes, and a density-matched common-source second stage: switches at
+      all five corners but with 20 to 80 % duty, or at ss the mirror diode
+      sits at 0.65 to 0.8 V and the output never goes low enough.
+   3. NMOS source followers into a PMOS-input pair with a mirrored push-pull
+      output: at ss the output node only reaches 0.12 to 0.74 V.
+   4. Followers into a PMOS pair with resistor loads to VSS (0.2 to 0.75 V at
+      every corner), followed by inverters, by a current comparator or by
+      cross-coupled loads: the resistor-loaded nodes centre at 0.47 V, below
+      the inverter trip, and their edges are too slow to switch at ss.
+   5. A resistor-loaded preamplifier with AC coupling into self-biased
+      inverters: the self-bias settles over several nanoseconds and the
+      inverters have too little gain at 2.4 GHz at ss.
 
 Charge pump, amplifier and bias
 -------------------------------
@@ -168,6 +256,15 @@ Conversion sweep past its time limit
    period, so the step stays near a picosecond. Fix: reltol 1e-3 and a 20 ps
    step limit on the long benches (53 s against more than 100 s for a 6 ns
    probe of the same deck), and a 90-minute limit.
+
+No operating point at the slow corner
+   At ss, -40 C the convert bench's DC sweep and its transient operating
+   point failed (gmin and source stepping, then "timestep too small"). Cause:
+   nodes held only by pseudo-resistors or off devices (the converters'
+   comparator gates, stacked flip-flop nodes, fine taps with VN at zero)
+   leave the matrix singular when the leakage vanishes in the cold. Fix:
+   ``rshunt=1e12`` in the sign-off's ngspice options, 1 pS from every node,
+   far below the pseudo-resistors' conductance.
 
 Measurement scripts
 -------------------
