@@ -187,7 +187,7 @@ whose covering run does not pass yet; ``signoff/pending`` holds the rows.
      - high
      - Current-mode stages: an NMOS pair starved on VBN, a poly load with a
        PMOS on VBP, a replica setting the swing. The fastest stage is
-       31.1 ps at ss, -40 C and 35.9 ps at ss, 85 C.
+       31.1 ps at ss, -40 C and 35.7 ps at ss, 85 C (sign-off run).
      - project row stage_fastest (stage bench at slow, -40 C and 85 C);
        startup at slow
    * - 14

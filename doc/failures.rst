@@ -266,6 +266,15 @@ No operating point at the slow corner
    ``rshunt=1e12`` in the sign-off's ngspice options, 1 pS from every node,
    far below the pseudo-resistors' conductance.
 
+Start finder stuck at the fast corner (open)
+   In the sign-off run of commit bbc175f the convert bench at ff, 85 C spent
+   more than 47 CPU-minutes in its DC sweep of the whole converter (with
+   ``itl2=400``), and was stopped. Sweeping a copy of the V-to-I alone, with
+   VCTRL held at 0.5 V through the probe resistor, found the start at typical
+   and slow, but at fast the operating point of the whole converter did not
+   converge within 15 minutes either (hand runs). The convert bench now stops
+   at 40 minutes. Not fixed.
+
 Measurement scripts
 -------------------
 

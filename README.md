@@ -21,25 +21,30 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from `signoff sim` runs of single benches on the circuits of this commit (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3), one bench at one corner each, on 2026-12-20. The whole `signoff run` that `.ci/run` makes is the sign-off; its figures and time are recorded below once it has run. The model and the calibration logic are not built, so their rows have no figure.
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit bbc175f on 2026-12-20 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3). The present commit differs from it only in the pending list and this file. The model and the calibration logic are not built, so their rows have no figure.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
 | codes_typical, distinct codes over the sweep | at least 32 | 30 | | |
-| monotonic, backsteps | 0 | 0 | no value (12 words without a single boundary) | 0 |
+| monotonic, backsteps | 0 | 0 | no value (12 words without a single boundary) | no value (start finder did not finish) |
 | power, mW | at most 6 | 7.63 | | |
 | fine_step_mean, ps | 11.05 to 14.95 | 14.49 | 16.05 | 12.68 |
 | span_trimmed, ps | at most 1.5 | 0.52 | 1.70 | 0.74 |
-| lock_time, cycles | at most 600 | no lock | not run | not run |
-| phase_error, ps | at most 3 | 205 | not run | not run |
-| fundamental_lock, periods | 0.95 to 1.05 | 0.51 | not run | not run |
-| bias_start, ns | at most 250 | 22.6 | not run | not run |
+| lock_time, cycles | at most 600 | no lock | no lock | no lock |
+| phase_error, ps | at most 3 | 205 | 569 | 255 |
+| fundamental_lock, periods | 0.95 to 1.05 | 0.51 | -0.36 | 0.39 |
+| bias_start, ns | at most 250 | 22.6 | 34.6 | 17.8 |
 | amplifier_stability, degrees (worst loop) | at least 60 | 64.5 | 75.5 | 65.8 |
-| stage_fastest (project row), ps, at -40 C and 85 C | at most 40 | | 31.1, 35.9 | |
+| stage_fastest (project row), ps, at -40 C and 85 C | at most 40 | | 31.1, 35.7 | |
+| trim_covers_mismatch, ps, worst of 20 samples | at least 0 | | -44 (8 samples without a figure) | |
 | trim_reach (project row), ps | at least 12 | 6.1 | 11.0 | 7.2 |
-| ready_phase (project row), mV, worst of six phases | at least 20 | 137 | 81 | 70 |
+| ready_phase (project row), mV, worst of six phases | at least 20 | 135 | 80 | 70 |
 
 The coarse line itself runs at every corner. In hand runs of the line alone at a fixed VCTRL (the eight stages, nine converters, replica loop and V-to-I), the eight P intervals agree within 0.3 ps from P1 on and the converters' duty cycles are 51 to 52 % at tt, ss at -40 C and 85 C, and ff at -40 C and 85 C. What fails is the loop around it: from a cold start at typical the DLL does not lock, and at slow the loop drives the line away from one period. Both, and every other row not met, stand in `signoff/pending`.
+
+## Time
+
+The sign-off run of commit bbc175f (`.ci/run` in a fresh clone, empty HOME) took 1:13:24 of wall time and 22,179 s (370 CPU-minutes) of user time on a machine with 8 cores, with the fast convert run stopped by hand after 47 CPU-minutes in its start finder. That is three times the aim of well under 120 CPU-minutes, so a 2-core machine would not finish within CI's 120 minutes; the convert bench now stops itself at 40 minutes.
 
 ## Tools
 
