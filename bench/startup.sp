@@ -42,8 +42,8 @@ XS4 p4 s4 vdda 0 vcdl_input_dummy
 XS5 p5 s5 vdda 0 vcdl_input_dummy
 XS6 p6 s6 vdda 0 vcdl_input_dummy
 XS7 p7 s7 vdda 0 vcdl_input_dummy
-XFN 0 vn 0 0 sg13_lv_nmos w=5.8u l=0.5u ng=2 m=32
-XFP vdda vp vdda vdda sg13_lv_pmos w=11.6u l=0.5u ng=3 m=32
+XFN 0 vn 0 0 sg13_lv_nmos w=6.4u l=0.5u ng=2 m=32
+XFP vdda vp vdda vdda sg13_lv_pmos w=12.8u l=0.5u ng=4 m=32
 
 * the run ends 250 ns in, so a lock later than about 570 cycles after the origin reads as no lock
 .tran 20p 250n

@@ -94,18 +94,100 @@ READY latched during the ramp
    now: the keeper is removed again, so READY dips once as in the first cut.
    A detector that stays low until the core carries current is open.
 
-No lock from a cold start at typical (open)
-   With the current-mode line the typical start-up run (sign-off bench,
-   250 ns) restarts once when READY dips, then stays with P8 about 210 ps
-   after P0 to the end of the run, so there is no lock. A shorter hand run of
-   the same deck shows VCTRL leaving its clamp at VDDA after the second start
-   and falling at only 6 to 7 mV/ns, with both UP and DN pulsing every cycle.
-   At the clamp the line is about 210 ps long, close to half a period, where
-   the pump's UP pulse (the reset width, 126 ps, on an UP source that the
-   servo has not yet brought back from its parked value) nearly cancels the
-   DN pulse. The first edges of the AC-coupled converters after the gate
-   opens are also irregular (the first P0 interval is 524 ps), which the
-   edge-counted start does not expect. Not fixed.
+No lock from a cold start: a PFD blind to the start's phase error
+   With the current-mode line the start-up run at typical (sign-off bench,
+   250 ns) never locked: P8 stayed about 210 ps after P0 while UP and DN
+   pulsed in no steady pattern. Hand runs of the PFD alone with ideal inputs
+   found the cause. At the clamp the line is 160 ps (fast), 203 ps (typical)
+   and 267 ps (slow) long, so after the PFD fires on P0 the next P8 edge
+   comes that soon; the PFD needed 265 ps at typical from its later flip-flop
+   firing to being ready again, so it missed that P8 edge, paired P0 with
+   the P8 of the same CKV edge, and pumped the wrong way about half the time.
+   A faster reset cannot close the gap at the slow corner, where the gates
+   are about 1.6 times slower. Fix: each side's flip-flop fires only on every
+   second edge (a single-phase toggle on its own clock blocks the load of
+   node a after an edge it fired on), so the PFD has one period more than
+   the line delay to re-arm. In PFD-only runs with ideal inputs the mean
+   UP - DN width then follows (d - T)/2 per cycle within 6 ps for line
+   delays from 120 to 300 ps (fast), 150 to 300 ps (typical) and 230 to
+   300 ps (slow). With it the start-up bench locks at typical in 577 cycles
+   with 3.02 ps of phase error (signoff sim of the start-up bench); slow and
+   fast still fail (see "Line stops below the lock point at slow" and
+   "Start at fast passes one period" below).
+
+Set-once cell held through a restart
+   The first set-once cell for the start logic had a keeper strong enough
+   to hold its output against the clearing device, so after READY dipped
+   during the ramp at slow the settled flag stayed set, and the second start
+   armed on the first edges of a line that had not settled. Fix: a weak
+   keeper and a 1 um clearing device.
+
+Converters resting at mid-rail (open)
+   With the line idle (gate closed) every converter's output sits at 0.61 V
+   (typical), 0.62 V (slow) and 0.73 V (fast) in hand runs of the line alone:
+   the AC-coupled comparators rest at their own trip point, so P0 to P8
+   drive the PFD, the slice buffers and the sampler with a mid-rail level,
+   and the first edges after the gate opens are lost or doubled. Skewing the
+   two comparators of a converter in opposite directions makes both rest
+   with P low: a skew of two (twice the NMOS on the first, twice the PMOS on
+   the second) rested at 0 V but dropped most edges with VCTRL at the lock
+   point, where the comparators' drive is smaller; a skew of 1.5 also rested
+   at 0 V at all three corners but cut P0's duty cycle at the lock point to
+   35 % (typical), 30 % (slow) and 32 % (fast), against 52, 47 and 53 %
+   unskewed (12 ns hand runs of the line), and with it the conversion sweep
+   at typical showed a bubble in most words. The skew was taken out again;
+   the start logic now waits for the line to run evenly before it counts
+   edges (next entry), so the start no longer depends on the first edges.
+   The mid-rail rest and its crowbar current in the PFD and slice buffers
+   while the line is idle are open.
+
+First edges through an idle line
+   In the same hand runs (with the skewed converters of the entry above), the
+   first edges through a line that had been idle came out early or merged: at
+   the slow corner P8 lost its second pulse, because the degeneration
+   capacitors (1.8 ns) are still charged to the idle state; with VCTRL at the
+   lock point the P8 intervals still ranged from 377 to 453 ps 5 ns after the
+   gate opened at typical. Counting edges from the first one, as the
+   start logic did, then pairs the wrong edges. Fix: the start logic waits 16
+   CKV cycles after the gate opens (a ripple of four toggles on CKB), then
+   arms on the first P0 edge; the feedback side takes the P8 edge of that
+   same CKV edge and the reference side the next P0 edge.
+
+Arming too slow at the slow corner
+   The arming flip-flop first used the PFD's self-disarming cell: its node a
+   falls once the output has fired, and at the slow corner the output was
+   left at 0.25 V, with arm rising 220 ps after P0, after the P8 edge it had
+   to catch. Fix: a set-once cell whose node a stays high and whose clock
+   transistor sits on top, so the falling output does not couple node a
+   down, and the feedback flip-flop gated in its firing stack rather than
+   its load path. Arm then rises 110 ps after the PFD's P0 clock at slow,
+   against 263 ps to the P8 edge.
+
+UP and DN widths with the new PFD (open)
+   With equal inputs the UP window came out wider than the DN window. In
+   PFD and pump runs with ideal bias currents (VCTRL at 0.48, 0.6 and
+   0.37 V) a 2.4/2.05 um DN driver leaves -0.2 ps of net UP charge per
+   pulse at typical and +0.6 ps at fast, but +32.5 ps at slow, where both pulses
+   overlap for about 190 ps and the pump's UP and DN currents differ. The
+   UP path passes two inverters more than the DN path, so no single driver
+   size balances all corners. Open.
+
+Line stops below the lock point at slow (open)
+   In the start-up bench at slow with the new PFD (signoff sim, with the
+   converters skewed 1.5 to 1 in that run) the line stopped switching about
+   30 ns after the start and never came back. In hand runs of the line alone
+   at ss, 1.08 V, -40 C the converters already lose P8 edges with VCTRL at
+   0.55 V, 45 mV below the lock point, with and without the skew, so the
+   working window at slow is narrow and any undershoot of the loop ends it.
+   Open.
+
+Start at fast passes one period (open)
+   In the start-up bench at fast (same run set) the line delay passed one
+   period about 95 ns in and settled near two periods (2.01), with the P0
+   intervals alternating by about 10 ps from cycle to cycle, the ripple of
+   pumping on every second cycle. The lock point at fast (about 0.37 V) sits
+   near the bottom of the pump's window, where the UP side is suspected to be
+   too weak. Open.
 
 Start logic released twice during the ramp (open)
    In the sign-off run at typical with a 10 ns ramp, the start logic's run

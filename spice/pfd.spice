@@ -1,4 +1,4 @@
-* tri-state pfd with the edge-counted start
+* tri-state pfd with the edge-counted start, comparing every second cycle
 
 .subckt pfd P0 P8 CKB READY RUNB UP UPB DN DNB VDDA VSS
 
@@ -7,21 +7,40 @@ XL READY CKB ready_l VDDA VSS pfd_latch
 XRN1 RUNB ready_l READY VDDA VSS pfd_nand2
 XRN2 run RUNB VDDA VSS pfd_inv
 
+* the line settles for 16 ckv cycles after the gate opens: the first edges through an idle
+* line come out early or merge, so edges are counted only once the line runs evenly
+XW1 CKB run c1 VDDA VSS pfd_toggle
+XW2 c1 run c2 VDDA VSS pfd_toggle
+XW3 c2 run c3 VDDA VSS pfd_toggle
+XW4 c3 run c4 VDDA VSS pfd_toggle
+XRUNB run_b run VDDA VSS pfd_inv
+XSET c4 run run_b settled_b VDDA VSS pfd_set
+XSETI settled settled_b VDDA VSS pfd_inv
+XSETB settled_bb settled VDDA VSS pfd_inv
+
 * identical input buffers on p0 and p8
 XBR1 r1 P0 VDDA VSS pfd_inv_in
 XBR2 clk_ref r1 VDDA VSS pfd_inv_clk
 XBF1 f1 P8 VDDA VSS pfd_inv_in
 XBF2 clk_fb f1 VDDA VSS pfd_inv_clk
 
-* edge counter: the reference side waits for the second p0 edge
-XRUNB run_b run VDDA VSS pfd_inv
-XARM clk_ref run run_b VDDA arm_b VDDA VSS pfd_dff
-XARMI arm arm_b VDDA VSS pfd_inv
-XARMB arm_bb arm VDDA VSS pfd_inv
+* edge counter: the first p0 edge after settling arms both sides, so the feedback side takes
+* the p8 edge of that same ckv edge (d after it) and the reference side the next p0 edge
+XARM clk_ref settled settled_bb arm_b VDDA VSS pfd_set
+XARMI arm arm_b VDDA VSS pfd_inv_out
 
-* flip-flops, and a reset taken straight from the outputs
-XFR clk_ref arm arm_bb rst_b qu VDDA VSS pfd_dff
-XFF clk_fb run run_b rst_b qd VDDA VSS pfd_dff
+* every second edge on each side: the pfd needs longer than the shortest line delay to
+* re-arm, so a flip-flop may load only in the low phase after an edge that it skipped
+XTR clk_ref arm go_ref VDDA VSS pfd_toggle
+XTF clk_fb arm go_fb VDDA VSS pfd_toggle
+XGR skip_ref go_ref VDDA VSS pfd_inv
+XGF skip_fb go_fb VDDA VSS pfd_inv
+
+* flip-flops, and a reset taken straight from the outputs. arm gates both flip-flops' firing
+* stacks; the reference side also loads only after arm, so it skips the arming edge, while the
+* feedback side loads all along and needs only arm high by the next p8 edge
+XFR clk_ref arm arm_b skip_ref rst_b qu VDDA VSS pfd_dff_skip
+XFF clk_fb arm VSS skip_fb rst_b qd VDDA VSS pfd_dff_skip
 XRA rst_b up_i dn_i VDDA VSS pfd_nand2
 
 * outputs to the charge pump: each vctrl-side switch (upb, dn) turns on first and off first, so the
@@ -39,20 +58,38 @@ Cw_dnb DNB VSS 1f
 .ends pfd
 
 * d tied high: qb falls on a rising clk and disarms itself, rstb pulls it back, en low holds it
-.subckt pfd_dff CLK EN ENB RSTB QB VDDA VSS
-XMP0 n0 ENB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMP1 a CLK n0 VDDA sg13_lv_pmos w=1u l=0.13u  $ arms a while clk is low
+* and blocks firing; node a loads while clk is low only with enb and skip low
+.subckt pfd_dff_skip CLK EN ENB SKIP RSTB QB VDDA VSS
+XMP0 n0 ENB VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u  $ three in series to node a, 1.5 um each
+XMPS n1 SKIP n0 VDDA sg13_lv_pmos w=1.5u l=0.13u
+XMP1 a CLK n1 VDDA sg13_lv_pmos w=1.5u l=0.13u  $ arms a while clk is low
 XMN0 a ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMNS a SKIP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMN1 a x VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ weak, so a falls only after qb has fired
 XMN2 QB a m VSS sg13_lv_nmos w=2u l=0.13u
-XMN3 m CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMN3 m CLK m2 VSS sg13_lv_nmos w=2u l=0.13u
+XMNE m2 EN VSS VSS sg13_lv_nmos w=2u l=0.13u  $ firing stack of three, equal on both sides
 XMP3 QB RSTB VDDA VDDA sg13_lv_pmos w=2u l=0.13u  $ reset pulls qb back high
 XMP4 QB EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u  $ holds qb high while disabled
 XMK1 x QB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMK2 x QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMK3 QB x VDDA VDDA sg13_lv_pmos w=0.15u l=0.6u  $ weak keeper both ways, qb may wait many cycles
 XMK4 QB x VSS VSS sg13_lv_nmos w=0.15u l=0.6u
-.ends pfd_dff
+.ends pfd_dff_skip
+
+* set once: qb falls on the first rising clk after en and stays low until en falls
+.subckt pfd_set CLK EN ENB QB VDDA VSS
+XMP0 n0 ENB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMP1 a CLK n0 VDDA sg13_lv_pmos w=1u l=0.13u  $ arms a while clk is low
+XMN0 a ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMN3 QB CLK m VSS sg13_lv_nmos w=3u l=0.13u  $ clk on top, so the falling qb does not couple node a down
+XMN2 m a VSS VSS sg13_lv_nmos w=3u l=0.13u  $ a stays high, so qb is driven low through the whole high phase
+XMP4 QB EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ clears the set when en falls, over the keeper
+XMK1 x QB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMK2 x QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMK3 QB x VDDA VDDA sg13_lv_pmos w=0.15u l=0.6u  $ weak keeper both ways
+XMK4 QB x VSS VSS sg13_lv_nmos w=0.15u l=0.6u
+.ends pfd_set
 
 * transparent while clk is high
 .subckt pfd_latch D CLK Q VDDA VSS
@@ -101,6 +138,24 @@ XMN Y A VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 * n-heavy, so dn rises late and falls early; this trims the dn window to the up window, which
 * passes one inverter more
 .subckt pfd_inv_dn Y A VDDA VSS
-XMP Y A VDDA VDDA sg13_lv_pmos w=2.1u l=0.13u  $ set with equal pfd inputs for no vctrl drift at typical
-XMN Y A VSS VSS sg13_lv_nmos w=2.3u l=0.13u
+XMP Y A VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u  $ with equal pfd inputs and the pump: -0.2 ps net up per pulse at tt, +0.6 at ff
+XMN Y A VSS VSS sg13_lv_nmos w=2.05u l=0.13u
 .ends pfd_inv_dn
+
+* true single-phase toggle: go flips on every rising clk; while arm is low, x is held high so
+* go is held high, and arm may rise in either clock phase without a flip
+.subckt pfd_toggle CLK ARM GO VDDA VSS
+XP1 n1 GO VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ stage 1, x = not go while clk is low
+XP2 x CLK n1 VDDA sg13_lv_pmos w=1u l=0.13u
+XN1 x GO n4 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN1A n4 ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPR1 x ARM VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u  $ holds x high while disarmed
+XP3 y CLK VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ stage 2, precharged while clk is low
+XN2 y x n2 VSS sg13_lv_nmos w=1u l=0.13u
+XN3 n2 CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP4 GO y VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ stage 3, go = not y while clk is high
+XN4 GO CLK n3 VSS sg13_lv_nmos w=1u l=0.13u
+XN5 n3 y n5 VSS sg13_lv_nmos w=1u l=0.13u
+XN5A n5 ARM VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPR2 GO ARM VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u  $ holds go high while disarmed
+.ends pfd_toggle

@@ -21,7 +21,7 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit bbc175f on 2026-12-20 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3). The present commit differs from it in the pending list, the documents and the convert bench's time limit (40 minutes in place of 90); no circuit or deck changed. The model and the calibration logic are not built, so their rows have no figure.
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit bbc175f on 2026-12-20 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3). The circuits changed after that run: the PFD now compares every second cycle and its start logic waits 16 CKV cycles for the line to settle (see doc/failures.rst, "No lock from a cold start"), and the start-up bench's stand-in for the fine line's starving devices has the fine line's sizes. The table below is therefore that older run's; the pending list gives the newer figures with the runs that made them. The model and the calibration logic are not built, so their rows have no figure.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
