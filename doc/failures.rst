@@ -111,9 +111,9 @@ No lock from a cold start: a PFD blind to the start's phase error
    UP - DN width then follows (d - T)/2 per cycle within 6 ps for line
    delays from 120 to 300 ps (fast), 150 to 300 ps (typical) and 230 to
    300 ps (slow). With it the start-up bench locks at typical in 577 cycles
-   with 3.02 ps of phase error (signoff sim of the start-up bench); slow and
-   fast still fail (see "Line stops below the lock point at slow" and
-   "Start at fast passes one period" below).
+   with 3.02 ps of phase error and at fast in 284 cycles with 0.97 ps (sign-off
+   run of commit 1977278); slow still fails (see "Line stops below the lock
+   point at slow" below).
 
 Set-once cell held through a restart
    The first set-once cell for the start logic had a keeper strong enough
@@ -181,13 +181,16 @@ Line stops below the lock point at slow (open)
    working window at slow is narrow and any undershoot of the loop ends it.
    Open.
 
-Start at fast passes one period (open)
-   In the start-up bench at fast (same run set) the line delay passed one
+Start at fast passed one period with skewed converters
+   In the start-up bench at fast with the converters skewed 1.5 to 1 (a
+   signoff sim run, before the skew was taken out) the line delay passed one
    period about 95 ns in and settled near two periods (2.01), with the P0
    intervals alternating by about 10 ps from cycle to cycle, the ripple of
    pumping on every second cycle. The lock point at fast (about 0.37 V) sits
    near the bottom of the pump's window, where the UP side is suspected to be
-   too weak. Open.
+   too weak. With the unskewed converters the sign-off run of commit 1977278
+   locked at fast; the cycle-to-cycle ripple of pumping on every second cycle
+   was not measured there. Open.
 
 Start logic released twice during the ramp (open)
    In the sign-off run at typical with a 10 ns ramp, the start logic's run
@@ -355,7 +358,14 @@ Start finder stuck at the fast corner (open)
    VCTRL held at 0.5 V through the probe resistor, found the start at typical
    and slow, but at fast the operating point of the whole converter did not
    converge within 15 minutes either (hand runs). The convert bench now stops
-   at 40 minutes. Not fixed.
+   at 40 minutes. With the PFD that compares every second cycle the sweep
+   also fails at typical: in a signoff sim of the convert bench it found the
+   start at 0.478 V and then stopped at 0.49 V ("timestep too small"), which
+   voids the run, although the transient that followed held VCTRL at
+   0.471 V. In the sign-off run of commit 1977278 the sweep failed the same
+   way in the convert bench at all three corners, in the fine bench at slow
+   and fast (and in 3 of the 20 slow samples) and in the power bench. The
+   sweep belongs on the V-to-I alone, as its own block. Not fixed.
 
 Measurement scripts
 -------------------

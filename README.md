@@ -21,30 +21,30 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit bbc175f on 2026-12-20 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3). The circuits changed after that run: the PFD now compares every second cycle and its start logic waits 16 CKV cycles for the line to settle (see doc/failures.rst, "No lock from a cold start"), and the start-up bench's stand-in for the fine line's starving devices has the fine line's sizes. The table below is therefore that older run's; the pending list gives the newer figures with the runs that made them. The model and the calibration logic are not built, so their rows have no figure.
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 1977278 on 2026-12-20 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3). The commit after it changes only the pending list's reasons, the README and doc/failures.rst. The model and the calibration logic are not built, so their rows have no figure. "Void" marks a run that ngspice ended with an error: the start finder's DC sweep of the whole converter failed (see doc/failures.rst, "Start finder stuck at the fast corner").
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| codes_typical, distinct codes over the sweep | at least 32 | 30 | | |
-| monotonic, backsteps | 0 | 0 | no value (12 words without a single boundary) | no value (start finder did not finish) |
-| power, mW | at most 6 | 7.63 | | |
-| fine_step_mean, ps | 11.05 to 14.95 | 14.49 | 16.05 | 12.68 |
-| span_trimmed, ps | at most 1.5 | 0.52 | 1.70 | 0.74 |
-| lock_time, cycles | at most 600 | no lock | no lock | no lock |
-| phase_error, ps | at most 3 | 205 | 569 | 255 |
-| fundamental_lock, periods | 0.95 to 1.05 | 0.51 | -0.36 | 0.39 |
-| bias_start, ns | at most 250 | 22.6 | 34.6 | 17.8 |
+| codes_typical, distinct codes over the sweep | at least 32 | void | | |
+| monotonic, backsteps | 0 | void | no value (3 words without a single boundary) | void |
+| power, mW | at most 6 | void (7.50 printed before the run was voided) | | |
+| fine_step_mean, ps | 11.05 to 14.95 | 14.24 | void | void |
+| span_trimmed, ps | at most 1.5 | 0.56 | void | void |
+| lock_time, cycles | at most 600 | 577 | no lock | 284 |
+| phase_error, ps | at most 3 | 3.02 | 470.6 | 0.97 |
+| fundamental_lock, periods | 0.95 to 1.05 | 1.007 | -0.13 (the line stops) | 0.998 |
+| bias_start, ns | at most 250 | 22.6 | 34.6 | 17.9 |
 | amplifier_stability, degrees (worst loop) | at least 60 | 64.5 | 75.5 | 65.8 |
 | stage_fastest (project row), ps, at -40 C and 85 C | at most 40 | | 31.1, 35.7 | |
-| trim_covers_mismatch, ps, worst of 20 samples | at least 0 | | -44 (8 samples without a figure) | |
-| trim_reach (project row), ps | at least 12 | 6.1 | 11.0 | 7.2 |
-| ready_phase (project row), mV, worst of six phases | at least 20 | 135 | 80 | 70 |
+| trim_covers_mismatch, ps, worst of 20 samples | at least 0 | | -42.0 (3 samples with a figure, 14 without, 3 void) | |
+| trim_reach (project row), ps | at least 12 | 7.35 | void | void |
+| ready_phase (project row), mV, worst of six phases | at least 20 | 235.6 | 99.9 | 443.0 |
 
-The coarse line itself runs at every corner. In hand runs of the line alone at a fixed VCTRL (the eight stages, nine converters, replica loop and V-to-I), the eight P intervals agree within 0.3 ps from P1 on and the converters' duty cycles are 51 to 52 % at tt, ss at -40 C and 85 C, and ff at -40 C and 85 C. What fails is the loop around it: from a cold start at typical the DLL does not lock, and at slow the loop drives the line away from one period. Both, and every other row not met, stand in `signoff/pending`.
+The DLL now locks from a cold start at typical and fast, with a PFD that compares every second cycle after a 16-cycle settling wait. At slow the loop undershoots and the line stops switching: in hand runs of the line alone at ss, -40 C the converters already lose P8 edges 45 mV below the lock point. The benches that start the loop near its lock point (convert, fine and power) find that start with a DC sweep of the whole converter, which now fails at fast and slow, and at typical in the convert bench. Every row not met stands in `signoff/pending`.
 
 ## Time
 
-The sign-off run of commit bbc175f (`.ci/run` in a fresh clone, empty HOME) took 1:13:24 of wall time and 22,179 s (370 CPU-minutes) of user time on a machine with 8 cores, with the fast convert run stopped by hand after 47 CPU-minutes in its start finder. That is three times the aim of well under 120 CPU-minutes, so a 2-core machine would not finish within CI's 120 minutes; the convert bench now stops itself at 40 minutes.
+The sign-off run of commit 1977278 (`.ci/run` in a fresh clone, empty HOME) took 1:11:27 of wall time and 28,588 s (476 CPU-minutes) of user time on a machine with 8 cores. That is four times the aim of well under 120 CPU-minutes, so a 2-core machine would not finish within CI's 120 minutes; the 20 fine samples at slow and the three convert runs are the largest shares. It ended SIGNOFF OPEN.
 
 ## Tools
 
