@@ -40,11 +40,11 @@ The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run`
 | trim_reach (project row), ps | at least 12 | 7.35 | void | void |
 | ready_phase (project row), mV, worst of six phases | at least 20 | 235.6 | 99.9 | 443.0 |
 
-The DLL now locks from a cold start at typical and fast, with a PFD that compares every second cycle after a 16-cycle settling wait. At slow the loop undershoots and the line stops switching: in hand runs of the line alone at ss, -40 C the converters already lose P8 edges 45 mV below the lock point. The benches that start the loop near its lock point (convert, fine and power) find that start with a DC sweep of the whole converter, which now fails at fast and slow, and at typical in the convert bench. Every row not met stands in `signoff/pending`.
+The DLL now locks from a cold start at typical and fast, with a PFD that compares every second cycle after a 16-cycle settling wait. At slow the loop undershoots and the line stops switching: in hand runs of the line alone at ss, -40 C the converters already lose P8 edges 45 mV below the lock point. The benches that start the loop near its lock point (convert, fine and power) find that start with a DC sweep of the whole converter, which now fails in all three convert runs, in the fine runs at slow and fast and in the power run. Every row not met stands in `signoff/pending`.
 
 ## Time
 
-The sign-off run of commit 1977278 (`.ci/run` in a fresh clone, empty HOME) took 1:11:27 of wall time and 28,588 s (476 CPU-minutes) of user time on a machine with 8 cores. That is four times the aim of well under 120 CPU-minutes, so a 2-core machine would not finish within CI's 120 minutes; the 20 fine samples at slow and the three convert runs are the largest shares. It ended SIGNOFF OPEN.
+The sign-off run of commit 1977278 (`.ci/run` in a fresh clone, empty HOME) took 1:11:27 of wall time and 28,588 s (476 CPU-minutes) of user time on a machine with 8 cores. That is four times the aim of well under 120 CPU-minutes, so a 2-core machine would not finish within CI's 120 minutes. The time was not broken down by bench in this run. It ended SIGNOFF OPEN.
 
 ## Tools
 
