@@ -21,7 +21,7 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 1977278 on 2026-12-20 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3). The commit after it changes only the pending list's reasons, the README and doc/failures.rst. The model and the calibration logic are not built, so their rows have no figure. "Void" marks a run that ngspice ended with an error: the start finder's DC sweep of the whole converter failed (see doc/failures.rst, "Start finder stuck at the fast corner").
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 1977278 on 2026-12-20 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3). The commits after it change only the pending list's reasons, the README and doc/failures.rst. The model and the calibration logic are not built, so their rows have no figure. "Void" marks a run that ngspice ended with an error: the start finder's DC sweep of the whole converter failed (see doc/failures.rst, "Start finder stuck at the fast corner").
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
