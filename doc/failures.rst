@@ -108,7 +108,7 @@ No lock from a cold start: a PFD blind to the start's phase error
    second edge (a single-phase toggle on its own clock blocks the load of
    node a after an edge it fired on), so the PFD has one period more than
    the line delay to re-arm. In PFD-only runs with ideal inputs the mean
-   UP - DN width then follows (d - T)/2 per cycle within 6 ps for line
+   UP - DN width then follows (d - T)/2 per cycle within 7 ps for line
    delays from 120 to 300 ps (fast), 150 to 300 ps (typical) and 230 to
    300 ps (slow). With it the start-up bench locks at typical in 577 cycles
    with 3.02 ps of phase error and at fast in 284 cycles with 0.97 ps (sign-off
@@ -130,12 +130,13 @@ Converters resting at mid-rail (open)
    and the first edges after the gate opens are lost or doubled. Skewing the
    two comparators of a converter in opposite directions makes both rest
    with P low: a skew of two (twice the NMOS on the first, twice the PMOS on
-   the second) rested at 0 V but dropped most edges with VCTRL at the lock
-   point, where the comparators' drive is smaller; a skew of 1.5 also rested
+   the second) rested at 0 V but dropped most edges at typical with VCTRL at
+   the lock point, where the comparators' drive is smaller; a skew of 1.5 also rested
    at 0 V at all three corners but cut P0's duty cycle at the lock point to
    35 % (typical), 30 % (slow) and 32 % (fast), against 52, 47 and 53 %
-   unskewed (12 ns hand runs of the line), and with it the conversion sweep
-   at typical showed a bubble in most words. The skew was taken out again;
+   unskewed (12 ns hand runs of the line), and with it 21 of the 64 words of
+   the conversion sweep at typical had no single boundary (signoff sim of the
+   convert bench). The skew was taken out again;
    the start logic now waits for the line to run evenly before it counts
    edges (next entry), so the start no longer depends on the first edges.
    The mid-rail rest and its crowbar current in the PFD and slice buffers
@@ -179,7 +180,8 @@ Line stops below the lock point at slow (open)
    at ss, 1.08 V, -40 C the converters already lose P8 edges with VCTRL at
    0.55 V, 45 mV below the lock point, with and without the skew, so the
    working window at slow is narrow and any undershoot of the loop ends it.
-   Open.
+   With the unskewed converters the sign-off run of commit 1977278 ended the
+   same way at slow (-0.13 periods). Open.
 
 Start at fast passed one period with skewed converters
    In the start-up bench at fast with the converters skewed 1.5 to 1 (a
