@@ -41,21 +41,24 @@ XTDC ckv vddd trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 
 XSI t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdda vddd 0 sampler_inputs
 
 * start value of vctrl: the control voltage at which the v-to-i carries the lock current,
-* found for this corner by a dc sweep through a probe resistor that is opened for the transient
+* found for this corner by a dc sweep of a copy of the v-to-i alone into a probe diode;
+* the converter's own vctrl is held at 0.3 v for the sweep through a resistor opened for the transient
 IPROBE vdrv probe 72u
 XPROBE probe probe 0 0 sg13_lv_nmos w=2u l=0.5u
-RFORCE vctrl force 1e12
-VFORCE force 0 0
+XFINDER vfind vnfind vdrv 0 vcdl_vtoi
+VFIND vfind 0 0
+RHOLD vctrl hold 1e12
+VHOLD hold 0 0.3
 .param vstart=0.5
 .ic v(vctrl)={vstart} v(xtdc.xpfd.ready_l)=0
 
 .tran 10p 56n
 .control
-alter rforce resistance=1
-dc vforce 0.3 0.7 0.01
-let gap = v(xtdc.vn) - v(probe)
+alter rhold resistance=1
+dc vfind 0.3 0.7 0.01
+let gap = v(vnfind) - v(probe)
 meas dc vfound when gap=0 cross=1
-alter rforce resistance=1e12
+alter rhold resistance=1e12
 alterparam vstart=$&vfound
 reset
 echo "vctrl_start = $&vfound"

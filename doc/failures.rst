@@ -181,7 +181,61 @@ Line stops below the lock point at slow (open)
    0.55 V, 45 mV below the lock point, with and without the skew, so the
    working window at slow is narrow and any undershoot of the loop ends it.
    With the unskewed converters the sign-off run of commit 1977278 ended the
-   same way at slow (-0.13 periods). Open.
+   same way at slow (-0.13 periods). The stages keep switching there and the
+   converters lose the edges (next entry). Open.
+
+DC-coupled converter tried against the slow stop (open)
+   Hand runs of the line alone at ss, 1.08 V, -40 C with VCTRL at 0.60 V
+   showed the line itself running evenly (every stage swinging 0.33 V with a
+   duty cycle of 48 to 54 %) while converter 8 lost edges. Cause: each
+   AC-coupled comparator rests where its separately biased NMOS and PMOS
+   currents balance, not at its input's mean, so a small duty error on a
+   phase became a large one on P8. The same converters also loaded the line
+   unevenly: the intervals fell from 53 ps (P1 to P2) to 41 ps (P7 to P8) at
+   slow and from 52 to 42 ps at typical. A converter with its switching
+   point set differentially was tried: the resistor-loaded pair drops the
+   common mode, a mirror-loaded NMOS pair on its outputs compares them, and
+   two inverters drive P. In the same hand runs every edge came through at
+   slow with VCTRL 50 mV below the lock point, P0 rested at 0 V with the
+   line idle, and the intervals at typical were 51.7 to 53.2 ps. Its duty
+   cycle moved with the line current, 45 % at the clamp to 66 % at the lock
+   point, because the mirror turns off slower than it turns on at low
+   current; with the comparator tail at the full line current the range was
+   45.6 to 59.0 % over the three corners. Still, in signoff sims of the
+   start-up bench the loop then drove the line through one period and held
+   it near two at typical (2.00 periods) and fast (1.99), and at slow it
+   never pumped (1.65 periods at the clamp). With a higher output trip
+   (34 % duty at the slow clamp) the PFD's input buffers swallowed the P0
+   pulses and the start logic never armed. Two comparators of opposite sense
+   driving P together, with quarter-current tails, gave 34 to 61 % and lost
+   P8 at slow; a pull-up resistor on the mirror node (10 or 40 kOhm) stopped
+   the converters at the lock current. The cause of the two-period start was
+   not found in the time, so the AC-coupled converters stay in.
+
+Pump at slow: UP current held by its switch (open)
+   In runs of the PFD and pump with equal inputs at ss, 1.08 V, -40 C and
+   VCTRL at the lock point, VCTRL rose 68 mV in 20 ns. The 0.5 um PMOS
+   switches pass less than the 40 uA UP current there, so the servo drove
+   VBP down to 0.12 V and lost control of the replica. With 2 um switches the
+   servo held the replica at VCTRL (VBP 0.36 V), but the pump still
+   delivered 4.6 fC UP against 3.5 fC DN per pulse at slow, and 3.6 against
+   4.8 fC at typical; the UPB window is about 20 ps wider than the DN window
+   at slow. The switches were left at 0.5 um. Open.
+
+Fine line at slow (open)
+   In a signoff sim of the fine bench at slow (with the DC-coupled converters
+   of the entry above) the mean fine step was 18.7 ps against 11.05 to
+   14.95 ps, the slices' offsets grew to -38.6 ps at slice 7, and tap 3 did
+   not cross mid-rail at codes 12 to 14. A rebuilt slice was also tried in
+   hand runs of the fine line alone: one input inverter, elements charging a
+   starved node that a two-inverter driver copies to the tap, and a trim bank
+   of PMOS gate capacitors driven by CMOS inverters. It met the trim step
+   (1.64 to 1.82 ps) and reach (-13.7/+13.0 ps) at typical with 0.244 mW per
+   slice, but at ss the heavy taps did not complete within a half period
+   and at ff 85 C the mean step was 10.3 ps. Cause: the node between each
+   starving device and its switch charges to the rail between edges, so the
+   starving devices work in triode and deliver 40 to 55 uA instead of about
+   130 uA. It was not adopted. Open.
 
 Start at fast passed one period with skewed converters
    In the start-up bench at fast with the converters skewed 1.5 to 1 (a
@@ -353,21 +407,24 @@ No operating point at the slow corner
    ``rshunt=1e12`` in the sign-off's ngspice options, 1 pS from every node,
    far below the pseudo-resistors' conductance.
 
-Start finder stuck at the fast corner (open)
+Start finder stuck at the fast corner
    In the sign-off run of commit bbc175f the convert bench at ff, 85 C spent
    more than 47 CPU-minutes in its DC sweep of the whole converter (with
-   ``itl2=400``), and was stopped. Sweeping a copy of the V-to-I alone, with
-   VCTRL held at 0.5 V through the probe resistor, found the start at typical
-   and slow, but at fast the operating point of the whole converter did not
-   converge within 15 minutes either (hand runs). The convert bench now stops
-   at 40 minutes. With the PFD that compares every second cycle the sweep
-   also fails at typical: in a signoff sim of the convert bench it found the
-   start at 0.478 V and then stopped at 0.49 V ("timestep too small"), which
-   voids the run, although the transient that followed held VCTRL at
-   0.471 V. In the sign-off run of commit 1977278 the sweep failed the same
-   way in the convert bench at all three corners, in the fine bench at slow
-   and fast (and in 3 of the 20 slow samples) and in the power bench. The
-   sweep belongs on the V-to-I alone, as its own block. Not fixed.
+   ``itl2=400``), and was stopped. With the PFD that compares every second
+   cycle the sweep also failed at typical: it found the start at 0.478 V and
+   then stopped at 0.49 V ("timestep too small"), which voids the run. In
+   the sign-off run of commit 1977278 it failed the same way in the convert
+   bench at all three corners, in the fine bench at slow and fast (and in 3
+   of the 20 slow samples) and in the power bench. Cause: the sweep drove
+   the whole converter's VCTRL through operating points that it cannot
+   hold. Fix: the V-to-I is a subcircuit of its own (``vcdl_vtoi``); each
+   bench sweeps a copy of it alone into the probe diode while the
+   converter's VCTRL is held at 0.3 V, the first point of the old sweep,
+   through a resistor opened for the transient. A signoff sim of the convert
+   bench at typical then found 0.4779 V and ran to the end (29 codes, 4
+   backsteps, with the converters of commit 1977278), and the fine bench at
+   slow found 0.5946 V. The copy draws its own mismatch, so in a mismatch
+   sample the start is off by that copy's draw and the loop settles it.
 
 Measurement scripts
 -------------------

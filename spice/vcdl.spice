@@ -55,11 +55,7 @@ XD7 P7 d7 VDDA VSS vcdl_input_dummy
 XD8 P8 d8 VDDA VSS vcdl_input_dummy
 
 * v-to-i: one control current for tails, converters and fine line
-XMV vpi VCTRL vs VSS sg13_lv_nmos w=32u l=0.5u ng=8  $ wide, so the lock sits low enough in the window at slow
-XRV vs VSS VSS rppd w=1u l=7.2u b=0  $ about 1.8 kohm, keeps the lock at slow below vdda - 0.35 v
-XMPD vpi vpi VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ low vsg, so the clamp stays above 1.4 times the lock current at ss, -40 c
-XMPM VN vpi VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ 1:1 into the vn diode
-XMND VN VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ vn diode, short so that the pmos mirror keeps its headroom at the clamp at ss, 85 c
+XVI VCTRL VN VDDA VSS vcdl_vtoi
 XMFT VP VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ copy of a tail into the vp diode
 XMFD VP VP VDDA VDDA sg13_lv_pmos w=4u l=0.5u  $ vp diode, the fine line's pmos reference
 XCN VSS VN VSS VSS sg13_lv_nmos w=5u l=5u  $ about 0.3 pf each, holds vn and vp against the fine line's kicks
@@ -78,6 +74,15 @@ XPKI readyb READY VDDA VSS vcdl_inverter
 XPK VBP readyb VSS VSS sg13_lv_nmos w=1u l=0.13u  $ loads fully on, so the first edges pass a line far shorter than two periods
 XCB VDDA VBP VDDA VDDA sg13_lv_pmos w=4u l=4u  $ about 0.2 pf to vdda, the amplifier's dominant pole; supply steps leave the loads' vsg alone
 .ends vcdl
+
+* v-to-i alone, so that a bench can sweep a copy of it to find the lock voltage
+.subckt vcdl_vtoi VCTRL VN VDDA VSS
+XMV vpi VCTRL vs VSS sg13_lv_nmos w=32u l=0.5u ng=8  $ wide, so the lock sits low enough in the window at slow
+XRV vs VSS VSS rppd w=1u l=7.2u b=0  $ about 1.8 kohm, keeps the lock at slow below vdda - 0.35 v
+XMPD vpi vpi VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ low vsg, so the clamp stays above 1.4 times the lock current at ss, -40 c
+XMPM VN vpi VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ 1:1 into the vn diode
+XMND VN VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ vn diode, short so that the pmos mirror keeps its headroom at the clamp at ss, 85 c
+.ends vcdl_vtoi
 
 * nmos pair, poly load with a pmos on vbp in parallel, split tail with capacitive degeneration
 .subckt vcdl_stage INP INN OUTP OUTN VBN VBP VDDA VSS
