@@ -220,8 +220,10 @@ whose covering run does not pass yet; ``signoff/pending`` holds the rows.
      - Benches started VCTRL from a value keyed to the supply.
      - medium
      - convert, fine and power find their start in their own deck: a DC sweep
-       through a probe resistor finds the VCTRL at which the V-to-I carries
-       the lock current, then the probe is opened for the transient.
+       of a copy of the V-to-I alone (``vcdl_vtoi``) into a probe diode finds
+       the VCTRL at which it carries the lock current, while the converter's
+       own VCTRL is held at 0.3 V through a resistor that is opened for the
+       transient. Sweeping the whole converter failed past its crossing.
      - convert, fine, power (``vctrl_start`` printed)
    * - 18
      - The lock sat at the bottom of the VCTRL window at fast, where equal
@@ -291,7 +293,11 @@ whose covering run does not pass yet; ``signoff/pending`` holds the rows.
        at a fixed current; it switches at all five corners (hand runs of the
        line at a fixed VCTRL). An idle line leaves every output at mid-rail;
        skewing the two comparators fixed that but cut the duty cycle to 30 to
-       35 % and was taken out (see the design failures). Open.
+       35 % and was taken out. A DC-coupled converter (a mirror-loaded pair
+       behind the resistor-loaded one) kept every edge at slow and evened the
+       intervals, but its duty cycle moved with the line current and the idle
+       line's oscillation reached P8 through it; it is not adopted (see the
+       design failures). Open.
      - convert; startup; the skew bench is not built (open)
    * - 28
      - Tap 3 ended 31 to 35 mV short of its rail and the slice drew 0.375 mW.

@@ -201,16 +201,23 @@ DC-coupled converter tried against the slow stop (open)
    cycle moved with the line current, 45 % at the clamp to 66 % at the lock
    point, because the mirror turns off slower than it turns on at low
    current; with the comparator tail at the full line current the range was
-   45.6 to 59.0 % over the three corners. Still, in signoff sims of the
-   start-up bench the loop then drove the line through one period and held
-   it near two at typical (2.00 periods) and fast (1.99), and at slow it
-   never pumped (1.65 periods at the clamp). With a higher output trip
+   45.6 to 59.0 % over the three corners. In signoff sims of the start-up
+   bench the start-up script then read 2.00 periods at typical and 1.99 at
+   fast, and 1.65 at slow. A hand rerun of the typical deck showed the loop
+   holding VCTRL at 0.474 V with P0 and P8 rising together, so the line was
+   most likely at one period and the script had paired edges one off: with
+   the gate closed the far stages of the line oscillate near 0.9 GHz (stage
+   8 swings 0.72 to 1.2 V in a hand run of the line alone while stage 0 is
+   static), and the DC-coupled converter passes that to P8 before the first
+   real edge arrives. At slow, VCTRL fell from VDDA only to 0.99 V in the
+   45 ns after arming and stalled there (hand rerun); the cause was not
+   found. With a higher output trip
    (34 % duty at the slow clamp) the PFD's input buffers swallowed the P0
    pulses and the start logic never armed. Two comparators of opposite sense
    driving P together, with quarter-current tails, gave 34 to 61 % and lost
    P8 at slow; a pull-up resistor on the mirror node (10 or 40 kOhm) stopped
-   the converters at the lock current. The cause of the two-period start was
-   not found in the time, so the AC-coupled converters stay in.
+   the converters at the lock current. The idle oscillation and the stall at
+   slow are open, so the AC-coupled converters stay in.
 
 Pump at slow: UP current held by its switch (open)
    In runs of the PFD and pump with equal inputs at ss, 1.08 V, -40 C and
@@ -219,8 +226,10 @@ Pump at slow: UP current held by its switch (open)
    VBP down to 0.12 V and lost control of the replica. With 2 um switches the
    servo held the replica at VCTRL (VBP 0.36 V), but the pump still
    delivered 4.6 fC UP against 3.5 fC DN per pulse at slow, and 3.6 against
-   4.8 fC at typical; the UPB window is about 20 ps wider than the DN window
-   at slow. The switches were left at 0.5 um. Open.
+   4.8 fC at typical; with 1 um switches 4.6 against 3.5 fC at slow and 3.5
+   against 4.8 fC at typical. The UPB window is about 20 ps wider than the DN
+   window at slow, so the imbalance follows the PFD's output paths more than
+   the switch size. The switches were left at 0.5 um. Open.
 
 Fine line at slow (open)
    In a signoff sim of the fine bench at slow (with the DC-coupled converters
