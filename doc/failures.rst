@@ -187,37 +187,38 @@ Line stops below the lock point at slow (open)
 DC-coupled converter tried against the slow stop (open)
    Hand runs of the line alone at ss, 1.08 V, -40 C with VCTRL at 0.60 V
    showed the line itself running evenly (every stage swinging 0.33 V with a
-   duty cycle of 48 to 54 %) while converter 8 lost edges. Cause: each
-   AC-coupled comparator rests where its separately biased NMOS and PMOS
-   currents balance, not at its input's mean, so a small duty error on a
-   phase became a large one on P8. The same converters also loaded the line
-   unevenly: the intervals fell from 53 ps (P1 to P2) to 41 ps (P7 to P8) at
-   slow and from 52 to 42 ps at typical. A converter with its switching
-   point set differentially was tried: the resistor-loaded pair drops the
-   common mode, a mirror-loaded NMOS pair on its outputs compares them, and
-   two inverters drive P. In the same hand runs every edge came through at
-   slow with VCTRL 50 mV below the lock point, P0 rested at 0 V with the
-   line idle, and the intervals at typical were 51.7 to 53.2 ps. Its duty
-   cycle moved with the line current, 45 % at the clamp to 66 % at the lock
-   point, because the mirror turns off slower than it turns on at low
+   duty cycle of 48 to 54 %) while converter 8 lost edges: its two comparators
+   were high 62 % and 37 % of the time. Cause: each AC-coupled comparator
+   rests where its separately biased NMOS and PMOS currents balance, not at
+   its input's mean, so a small duty error on a phase became a large one on
+   P8. With the same converters the delay from one stage to the next fell from
+   53 ps (stage 1 to 2) to 41 ps (stage 7 to 8) at slow and from 52 to 42 ps
+   at typical. A converter with its switching point set differentially was
+   tried: the resistor-loaded pair drops the common mode, a mirror-loaded NMOS
+   pair on its outputs compares them, and two inverters drive P. In the same
+   hand runs every edge came through at slow with VCTRL 50 mV below the lock
+   point, P0 rested at 0 V with the line idle, and the intervals from P0 to P7
+   at typical were 51.7 to 53.2 ps. Its duty cycle moved with the line
+   current, from 45 to 51 % at the clamp to 54 % (slow) and 63 % (typical) at
+   the lock point, because the mirror turns off slower than it turns on at low
    current; with the comparator tail at the full line current the range was
    45.6 to 59.0 % over the three corners. In signoff sims of the start-up
    bench the start-up script then read 2.00 periods at typical and 1.99 at
    fast, and 1.65 at slow. A hand rerun of the typical deck showed the loop
    holding VCTRL at 0.474 V with P0 and P8 rising together, so the line was
-   most likely at one period and the script had paired edges one off: with
-   the gate closed the far stages of the line oscillate near 0.9 GHz (stage
-   8 swings 0.72 to 1.2 V in a hand run of the line alone while stage 0 is
-   static), and the DC-coupled converter passes that to P8 before the first
-   real edge arrives. At slow, VCTRL fell from VDDA only to 0.99 V in the
-   45 ns after arming and stalled there (hand rerun); the cause was not
-   found. With a higher output trip
-   (34 % duty at the slow clamp) the PFD's input buffers swallowed the P0
-   pulses and the start logic never armed. Two comparators of opposite sense
-   driving P together, with quarter-current tails, gave 34 to 61 % and lost
-   P8 at slow; a pull-up resistor on the mirror node (10 or 40 kOhm) stopped
-   the converters at the lock current. The idle oscillation and the stall at
-   slow are open, so the AC-coupled converters stay in.
+   most likely at one period and the script had paired edges one off: with the
+   gate closed the far stages of the line oscillate near 0.9 GHz (stage 8
+   swings 0.72 to 1.2 V in a hand run of the line alone while stage 0 is
+   static, with these converters), and the DC-coupled converter passes that to
+   P8 before the first real edge arrives. At slow, VCTRL fell from VDDA only
+   to 0.99 V in the 45 ns after arming and stalled there (hand rerun); the
+   cause was not found. With a higher output trip (34 % duty at the slow
+   clamp) the PFD's input buffers swallowed the P0 pulses and the start logic
+   never armed. Two comparators of opposite sense driving P together, with
+   quarter-current tails, gave 34 to 66 % and lost P8 at slow; a pull-up
+   resistor on the mirror node stopped the converters at the lock current, at
+   every corner with 10 kOhm and at slow with 40 kOhm. The idle oscillation
+   and the stall at slow are open, so the AC-coupled converters stay in.
 
 Pump at slow: UP current held by its switch (open)
    In runs of the PFD and pump with equal inputs at ss, 1.08 V, -40 C and
@@ -434,6 +435,14 @@ Start finder stuck at the fast corner
    backsteps, with the converters of commit 1977278), and the fine bench at
    slow found 0.5946 V. The copy draws its own mismatch, so in a mismatch
    sample the start is off by that copy's draw and the loop settles it.
+
+Start finder's operating point at fast (open)
+   With the V-to-I swept alone, the convert bench at fast still needs one
+   operating point of the whole converter with VCTRL held at 0.3 V, and in
+   the sign-off run of commit 1859f5c it failed ("timestep too small" in
+   gmin and source stepping), so the sweep was aborted, VCTRL's start had no
+   value and the run is void. The same hold converged at typical and slow,
+   and in the fine bench at fast. Not fixed.
 
 Measurement scripts
 -------------------

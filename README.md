@@ -21,30 +21,30 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 1977278 on 2026-12-20 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3). The commits after it change only the pending list's reasons, the README and doc/failures.rst. The model and the calibration logic are not built, so their rows have no figure. "Void" marks a run that ngspice ended with an error: the start finder's DC sweep of the whole converter failed (see doc/failures.rst, "Start finder stuck at the fast corner").
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 1859f5c on 2026-12-21 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3). The commits after it change only the pending list's reasons, the README and the design documents. The model and the calibration logic are not built, so their rows have no figure. "Void" marks a run that ngspice ended with an error.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| codes_typical, distinct codes over the sweep | at least 32 | void | | |
-| monotonic, backsteps | 0 | void | no value (3 words without a single boundary) | void |
-| power, mW | at most 6 | void (7.50 printed before the run was voided) | | |
-| fine_step_mean, ps | 11.05 to 14.95 | 14.24 | void | void |
-| span_trimmed, ps | at most 1.5 | 0.56 | void | void |
+| codes_typical, distinct codes over the sweep | at least 32 | 29 | | |
+| monotonic, backsteps | 0 | 4 | no value (3 words without a single boundary) | no value (the start finder's operating point failed, so the run ended with ngspice errors) |
+| power, mW | at most 6 | 7.47 | | |
+| fine_step_mean, ps | 11.05 to 14.95 | 14.24 | 13.52 | 12.68 |
+| span_trimmed, ps | at most 1.5 | 0.57 | 0.97 | 0.68 |
 | lock_time, cycles | at most 600 | 577 | no lock | 284 |
 | phase_error, ps | at most 3 | 3.02 | 470.6 | 0.97 |
 | fundamental_lock, periods | 0.95 to 1.05 | 1.007 | -0.13 (the line stops) | 0.998 |
 | bias_start, ns | at most 250 | 22.6 | 34.6 | 17.9 |
 | amplifier_stability, degrees (worst loop) | at least 60 | 64.5 | 75.5 | 65.8 |
 | stage_fastest (project row), ps, at -40 C and 85 C | at most 40 | | 31.1, 35.7 | |
-| trim_covers_mismatch, ps, worst of 20 samples | at least 0 | | -42.0 (3 samples with a figure, 14 without, 3 void) | |
-| trim_reach (project row), ps | at least 12 | 7.35 | void | void |
+| trim_covers_mismatch, ps, worst of 20 samples | at least 0 | | -44.6 (4 samples with a figure, 16 without) | |
+| trim_reach (project row), ps | at least 12 | 7.35 | 4.06 | 7.09 |
 | ready_phase (project row), mV, worst of six phases | at least 20 | 235.6 | 99.9 | 443.0 |
 
-The DLL now locks from a cold start at typical and fast, with a PFD that compares every second cycle after a 16-cycle settling wait. At slow the loop undershoots and the line stops switching: in hand runs of the line alone at ss, -40 C the converters already lose P8 edges 45 mV below the lock point. The benches that start the loop near its lock point (convert, fine and power) find that start with a DC sweep of the whole converter, which now fails in all three convert runs, in the fine runs at slow and fast and in the power run. Every row not met stands in `signoff/pending`.
+The benches that start the loop near its lock point (convert, fine and power) now find that start by sweeping a copy of the V-to-I alone, so the convert, fine and power runs at typical and slow reach their figures; at fast the convert bench's operating point with VCTRL held at 0.3 V still fails. The DLL locks from a cold start at typical and fast. At slow the loop undershoots and the line stops switching: in hand runs of the line alone at ss, -40 C the stages keep switching while converter 8 loses edges below the lock point. The fine step and the trimmed span meet their limits at all three corners, but the trim step is 0.93 to 1.34 ps, so the reach falls short of 12 ps. Every row not met stands in `signoff/pending`.
 
 ## Time
 
-The sign-off run of commit 1977278 (`.ci/run` in a fresh clone, empty HOME) took 1:11:27 of wall time and 28,588 s (476 CPU-minutes) of user time on a machine with 8 cores. That is four times the aim of well under 120 CPU-minutes, so a 2-core machine would not finish within CI's 120 minutes. The time was not broken down by bench in this run. It ended SIGNOFF OPEN.
+The sign-off run of commit 1859f5c (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true) took 1:06:44 of wall time and 24,322 s (405 CPU-minutes) of user time on a machine with 8 cores, and ended SIGNOFF OPEN. That is more than three times the aim of well under 120 CPU-minutes, so a 2-core machine would not finish within CI's 120 minutes. Summed over each bench's runs (from the run folders' times), the fine bench took 13,942 s (3 corners and 20 mismatch samples at slow), convert 5,113 s, startup 2,325 s, ready 1,640 s (18 runs), power 774 s, stage 325 s and stability 204 s; the planted fault took 76 s.
 
 ## Tools
 
