@@ -442,7 +442,9 @@ Start finder's operating point at fast (open)
    the sign-off run of commit 1859f5c it failed ("timestep too small" in
    gmin and source stepping), so the sweep was aborted, VCTRL's start had no
    value and the run is void. The same hold converged at typical and slow,
-   and in the fine bench at fast. Not fixed.
+   and in the fine bench at fast. In hand runs of that deck's operating point
+   alone at fast it converged with VCTRL held at 0.4 V and failed at 0.3 and
+   0.5 V; 0.4 V was not tried at typical and slow. Not fixed.
 
 Measurement scripts
 -------------------
