@@ -444,7 +444,9 @@ Start finder's operating point at fast (open)
    value and the run is void. The same hold converged at typical and slow,
    and in the fine bench at fast. In hand runs of that deck's operating point
    alone at fast it converged with VCTRL held at 0.4 V and failed at 0.3 and
-   0.5 V; 0.4 V was not tried at typical and slow. Not fixed.
+   0.5 V. Held at 0.4 V it also converged at typical and slow in the same
+   hand runs. The bench still holds 0.3 V, because a 0.4 V hold has had no
+   sign-off run. Not fixed.
 
 Measurement scripts
 -------------------
