@@ -72,7 +72,7 @@ XTDC ckv fref vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 
 * the converter's own vctrl is held at 0.3 v for the sweep through a resistor opened for the transient
 IPROBE vdrv probe 72u
 XPROBE probe probe 0 0 sg13_lv_nmos w=2u l=0.5u
-XFINDER vfind vnfind vdrv 0 vcdl_vtoi
+XFINDER vfind vnfind vpfind vdrv 0 vcdl_vtoi
 VFIND vfind 0 0
 RHOLD vctrl hold 1e12
 VHOLD hold 0 0.3

@@ -45,7 +45,7 @@ XSI t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t2
 * the converter's own vctrl is held at 0.3 v for the sweep through a resistor opened for the transient
 IPROBE vdrv probe 72u
 XPROBE probe probe 0 0 sg13_lv_nmos w=2u l=0.5u
-XFINDER vfind vnfind vdrv 0 vcdl_vtoi
+XFINDER vfind vnfind vpfind vdrv 0 vcdl_vtoi
 VFIND vfind 0 0
 RHOLD vctrl hold 1e12
 VHOLD hold 0 0.3

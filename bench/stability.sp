@@ -17,7 +17,7 @@ RDN dn 0 1k
 RUPB upb high 1k
 RDNB dnb high 1k
 REN en vddd 1k
-XBIAS en ready ipump iservo ibuffer ireplica vdda 0 bias
+XBIAS en ready ipump iservo ibuffer ireplica iconv vdda 0 bias
 XCP up upb dn dnb ready vctrl ipump vbp replica idle vdda 0 cp
 XSERVO servo_in vctrl vbp iservo vdda 0 cp_amp
 XBUFFER vctrl buffer_in idle ibuffer vdda 0 cp_amp
@@ -38,8 +38,8 @@ CBUFFER buffer_b inject_b 1
 VINJB inject_b 0 dc 0 ac 1
 
 * replica bias loop opened at the amplifier's replica input, line held still at mid window
-XBR vdda ready_r ipump_r iservo_r ibuffer_r ireplica_r vdda 0 bias
-XLINE 0 0 mid vdda ckb_r r0 r1 r2 r3 r4 r5 r6 r7 r8 vn_r vp_r vbp_r replica_r vref_r vdda 0 vcdl
+XBR vdda ready_r ipump_r iservo_r ibuffer_r ireplica_r iconv_r vdda 0 bias
+XLINE 0 0 mid vdda ckb_r r0 r1 r2 r3 r4 r5 r6 r7 r8 vn_r vp_r vbp_r replica_r vref_r iconv_r vdda 0 vcdl
 XREPLICA replica_in vref_r vbp_r ireplica_r vdda 0 vcdl_replica_amp
 LREPLICA replica_r replica_in 1g
 CREPLICA replica_in inject_r 1

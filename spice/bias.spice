@@ -1,4 +1,4 @@
-.subckt bias EN READY IPUMP ISERVO IBUFFER IREPLICA VDDA VSS
+.subckt bias EN READY IPUMP ISERVO IBUFFER IREPLICA ICONV VDDA VSS
 
 * enable
 XMENP enb EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ en comes from vddd, within 0.1 v of vdda
@@ -34,4 +34,5 @@ XMOP IPUMP pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=8 $ pump current, 40 ua
 XMOS ISERVO pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1 $ servo amplifier tail
 XMOB IBUFFER pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=2 $ idle buffer tail, sets how much it can source or sink
 XMOR IREPLICA pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=2 $ replica amplifier tail, 10 ua, fast enough inside the dll loop
+XMOC ICONV pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=2 $ converter bias, 10 ua, independent of vctrl
 .ends bias

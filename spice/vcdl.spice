@@ -1,6 +1,6 @@
 * voltage-controlled delay line of the dll: current-mode stages, one converter per phase
 
-.subckt vcdl CKV RUNB VCTRL READY CKB P0 P1 P2 P3 P4 P5 P6 P7 P8 VN VP VBP REP VREF VDDA VSS
+.subckt vcdl CKV RUNB VCTRL READY CKB P0 P1 P2 P3 P4 P5 P6 P7 P8 VN VP VBP REP VREF ICONV VDDA VSS
 
 * ckv buffer and gate
 XMPI CKB CKV VDDA VDDA sg13_lv_pmos w=2u l=0.13u  $ 2:1 for equal edges, drives gate and start latch
@@ -16,20 +16,20 @@ XIN G ckp ckn VDDA VSS vcdl_split
 
 * two shaping stages and stage 0 bring the edge to the line's own swing, stages 1 to 8 are
 * the locked line, stage 9 loads p8
-XS1 ckp ckn sp1 sn1 VN VBP VDDA VSS vcdl_stage
-XS2 sp1 sn1 sp2 sn2 VN VBP VDDA VSS vcdl_stage
+XS1 ckp ckn sp1 sn1 vbn VBP VDDA VSS vcdl_stage
+XS2 sp1 sn1 sp2 sn2 vbn VBP VDDA VSS vcdl_stage
 XS2L sp2 sn2 VSS vcdl_end
 XS1L sp1 sn1 VSS vcdl_end
-X0 sp2 sn2 op0 on0 VN VBP VDDA VSS vcdl_stage
-X1 op0 on0 op1 on1 VN VBP VDDA VSS vcdl_stage
-X2 op1 on1 op2 on2 VN VBP VDDA VSS vcdl_stage
-X3 op2 on2 op3 on3 VN VBP VDDA VSS vcdl_stage
-X4 op3 on3 op4 on4 VN VBP VDDA VSS vcdl_stage
-X5 op4 on4 op5 on5 VN VBP VDDA VSS vcdl_stage
-X6 op5 on5 op6 on6 VN VBP VDDA VSS vcdl_stage
-X7 op6 on6 op7 on7 VN VBP VDDA VSS vcdl_stage
-X8 op7 on7 op8 on8 VN VBP VDDA VSS vcdl_stage
-X9 op8 on8 op9 on9 VN VBP VDDA VSS vcdl_stage
+X0 sp2 sn2 op0 on0 vbn VBP VDDA VSS vcdl_stage
+X1 op0 on0 op1 on1 vbn VBP VDDA VSS vcdl_stage
+X2 op1 on1 op2 on2 vbn VBP VDDA VSS vcdl_stage
+X3 op2 on2 op3 on3 vbn VBP VDDA VSS vcdl_stage
+X4 op3 on3 op4 on4 vbn VBP VDDA VSS vcdl_stage
+X5 op4 on4 op5 on5 vbn VBP VDDA VSS vcdl_stage
+X6 op5 on5 op6 on6 vbn VBP VDDA VSS vcdl_stage
+X7 op6 on6 op7 on7 vbn VBP VDDA VSS vcdl_stage
+X8 op7 on7 op8 on8 vbn VBP VDDA VSS vcdl_stage
+X9 op8 on8 op9 on9 vbn VBP VDDA VSS vcdl_stage
 XE9 op9 on9 VSS vcdl_end
 XE9C op9 on9 VSS vcdl_end
 
@@ -54,33 +54,40 @@ XD6 P6 d6 VDDA VSS vcdl_input_dummy
 XD7 P7 d7 VDDA VSS vcdl_input_dummy
 XD8 P8 d8 VDDA VSS vcdl_input_dummy
 
-* v-to-i: one control current for tails, converters and fine line
-XVI VCTRL VN VDDA VSS vcdl_vtoi
-XMFT VP VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ copy of a tail into the vp diode
+* v-to-i: one control current, mirrored into separate diodes for the coarse tails and the
+* fine line, so the fine line's switching does not ripple the tails' bias
+XVI VCTRL vbn vpi VDDA VSS vcdl_vtoi
+XCB VSS vbn VSS VSS sg13_lv_nmos w=5u l=5u  $ about 0.3 pf, the tails' own decoupling
+XMPF VN vpi VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ 1:1 into the fine line's vn diode
+XMNF VN VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ as the tails' diode
+XMFT VP VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ copy into the vp diode
 XMFD VP VP VDDA VDDA sg13_lv_pmos w=4u l=0.5u  $ vp diode, the fine line's pmos reference
 XCN VSS VN VSS VSS sg13_lv_nmos w=5u l=5u  $ about 0.3 pf each, holds vn and vp against the fine line's kicks
 XCP VDDA VP VDDA VDDA sg13_lv_pmos w=5u l=5u
+
+* converter bias from the reference, not from vctrl
+XMCB ICONV ICONV VSS VSS sg13_lv_nmos w=2u l=0.5u  $ diode for the converters' own bias
 
 * replica half-stage and its swing reference at vdda/2; the amplifier closing the loop on vbp sits outside
 XRL REP VBP VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u
 XRR REP VDDA VSS rppd w=0.5u l=24u b=0  $ as a stage load
 XRM REP VDDA rcs VSS sg13_lv_nmos w=1.5u l=0.13u  $ as a stage input device, fully on
-XRT rcs VN VSS VSS sg13_lv_nmos w=2u l=0.5u
+XRT rcs vbn VSS VSS sg13_lv_nmos w=2u l=0.5u
 XDV1 VDDA VREF VSS rppd w=0.5u l=150u b=0  $ about 75 kohm each, 8 ua
 XDV2 VREF VSS VSS rppd w=0.5u l=150u b=0
 
 * load bias parked at the fast end until ready
 XPKI readyb READY VDDA VSS vcdl_inverter
 XPK VBP readyb VSS VSS sg13_lv_nmos w=1u l=0.13u  $ loads fully on, so the first edges pass a line far shorter than two periods
-XCB VDDA VBP VDDA VDDA sg13_lv_pmos w=4u l=4u  $ about 0.2 pf to vdda, the amplifier's dominant pole; supply steps leave the loads' vsg alone
+XCBP VDDA VBP VDDA VDDA sg13_lv_pmos w=4u l=4u  $ about 0.2 pf to vdda, the amplifier's dominant pole; supply steps leave the loads' vsg alone
 .ends vcdl
 
 * v-to-i alone, so that a bench can sweep a copy of it to find the lock voltage
-.subckt vcdl_vtoi VCTRL VN VDDA VSS
-XMV vpi VCTRL vs VSS sg13_lv_nmos w=32u l=0.5u ng=8  $ wide, so the lock sits low enough in the window at slow
+.subckt vcdl_vtoi VCTRL VN VPI VDDA VSS
+XMV VPI VCTRL vs VSS sg13_lv_nmos w=32u l=0.5u ng=8  $ wide, so the lock sits low enough in the window at slow
 XRV vs VSS VSS rppd w=1u l=7.2u b=0  $ about 1.8 kohm, keeps the lock at slow below vdda - 0.35 v
-XMPD vpi vpi VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ low vsg, so the clamp stays above 1.4 times the lock current at ss, -40 c
-XMPM VN vpi VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ 1:1 into the vn diode
+XMPD VPI VPI VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ low vsg, so the clamp stays above 1.4 times the lock current at ss, -40 c
+XMPM VN VPI VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ 1:1 into the vn diode
 XMND VN VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ vn diode, short so that the pmos mirror keeps its headroom at the clamp at ss, 85 c
 .ends vcdl_vtoi
 
