@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from guatap.waveform import WaveformError, explain, read_wrdata, report, run, sample
+from guatap.waveform import WaveformError, explain, line_errors, read_wrdata, report, run, sample
 
 
 def read_words(time, bits, read_times, threshold):
@@ -63,15 +63,40 @@ def parse(argv):
     parser.add_argument("--vddd", type=float, required=True)
     parser.add_argument("--bits", type=int, default=32)
     parser.add_argument("--q-pattern", default="v(q{j})")
+    parser.add_argument("--p0", help="P0 column; with --p8 the sweep counts only on a locked line")
+    parser.add_argument("--p8")
+    parser.add_argument("--vdd", type=float, help="VDDA, whose half is the P0 and P8 threshold")
+    parser.add_argument("--line-period", type=float, default=1 / 2.4e9)
+    parser.add_argument("--locked", type=float, default=6.5e-12)
     return parser.parse_args(argv)
 
 
 def convert(args):
     if args.count < 1 or args.bits < 2 or args.vddd <= 0:
         raise WaveformError("count, bits and vddd must be positive")
+    if (args.p0 is None) != (args.p8 is None) or (args.p0 is not None and not args.vdd):
+        raise WaveformError("--p0 and --p8 go together, with --vdd")
     table = read_wrdata(args.file)
     bits = [table.column(args.q_pattern.format(j=j)) for j in range(args.bits)]
     read_times = args.first + np.arange(args.count) * args.period + args.delay
+
+    # the codes count only on a locked line
+    lock = {}
+    if args.p0 is not None:
+        errors = line_errors(table.time, table.column(args.p0), table.column(args.p8), args.vdd / 2,
+                             args.line_period, args.first, read_times[-1])
+        if errors is None:
+            explain("P8 has no edge near one period after P0 during the sweep: the line is not locked, "
+                    "so no code figure is given")
+            return 0
+        worst = float(np.max(np.abs(errors)))
+        lock = {"line_error_ps": worst * 1e12, "line_error_mean_ps": float(np.mean(errors)) * 1e12}
+        if worst > args.locked:
+            explain(f"the line is {worst * 1e12:.2f} ps from one period during the sweep, more than "
+                    f"{args.locked * 1e12:g} ps, so no code figure is given")
+            report(lock)
+            return 0
+
     words = read_words(table.time, bits, read_times, args.vddd / 2)
     codes = [decode(word) for word in words]
 
@@ -89,9 +114,10 @@ def convert(args):
         explain(f"conversion {n} at {read_times[n]:.6e} s has no single boundary: "
                 f"q[{args.bits - 1}:0] = {word_text(words[n])}")
     if bad:
+        report(lock)
         return 0
 
-    report(sweep_figures(codes, args.bits))
+    report({**lock, **sweep_figures(codes, args.bits)})
     return 0
 
 

@@ -60,7 +60,8 @@ def settle_time(time, values, level):
 
 
 def startup_figures(time, ramp, gate, phi0, phi8, bias, vdd, period=1 / 2.4e9,
-                    window=6.5e-12, average=64, origin_level=1.08):
+                    window=6.5e-12, average=64, origin_level=1.08, vctrl=None, control=None):
+    """vctrl and control (the control current, A) are optional columns of the same record"""
     figures = {}
     reasons = []
 
@@ -76,6 +77,8 @@ def startup_figures(time, ramp, gate, phi0, phi8, bias, vdd, period=1 / 2.4e9,
         figures["ready_ns"] = (ready - origin) * 1e9
         figures["starts"] = starts
     figures["cycles"] = len(delays)
+    if len(delays):
+        figures["line_longest_periods"] = np.max(delays) / period
 
     # settled line and lock
     if len(delays) < average:
@@ -84,6 +87,18 @@ def startup_figures(time, ramp, gate, phi0, phi8, bias, vdd, period=1 / 2.4e9,
         settled = delays[-average:]
         figures["line_periods"] = np.mean(settled) / period
         figures["phase_error_ps"] = abs(np.mean(settled - period)) * 1e12
+        settled_from = entering[-average]
+        if vctrl is not None:
+            figures["vctrl_lock_v"] = window_mean(time, vctrl, settled_from, time[-1])
+        if control is not None:
+            lock_current = window_mean(time, control, settled_from, time[-1])
+            start_current = float(np.interp(ready, time, control))
+            figures["control_start_ua"] = start_current * 1e6
+            figures["control_lock_ua"] = lock_current * 1e6
+            if lock_current > 0:
+                figures["clamp_ratio"] = start_current / lock_current
+            else:
+                reasons.append(f"the control current at lock is {lock_current:.4g} A, not positive")
         n = lock_index(delays, period, window)
         if n is None:
             reasons.append(f"no lock: the last line delay is {(delays[-1] - period) * 1e12:.2f} ps "
@@ -121,6 +136,10 @@ def parse(argv):
     parser.add_argument("--window", type=float, default=6.5e-12)
     parser.add_argument("--average", type=int, default=64)
     parser.add_argument("--origin-level", type=float, default=1.08)
+    parser.add_argument("--vctrl")
+    parser.add_argument("--control", help="column of a current proportional to the control current")
+    parser.add_argument("--control-scale", type=float, default=1.0,
+                        help="control current per unit of that column")
     return parser.parse_args(argv)
 
 
@@ -129,9 +148,11 @@ def startup(args):
         raise WaveformError("vdd, period and average must be positive")
     table = read_wrdata(args.file)
     columns = [table.column(name) for name in (args.ramp, args.gate, args.phi0, args.phi8, args.bias)]
+    vctrl = None if args.vctrl is None else table.column(args.vctrl)
+    control = None if args.control is None else table.column(args.control) * args.control_scale
     figures, reasons = startup_figures(
         table.time, *columns, vdd=args.vdd, period=args.period, window=args.window,
-        average=args.average, origin_level=args.origin_level)
+        average=args.average, origin_level=args.origin_level, vctrl=vctrl, control=control)
     for reason in reasons:
         explain(reason)
     report(figures)

@@ -123,3 +123,20 @@ def run(body):
     except WaveformError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
+
+
+def line_errors(time, phi0, phi8, threshold, period, start, end):
+    """P8 - P0 - T for every rising P0 edge in [start, end) whose P8 edge falls inside the
+    record, pairing each with the P8 edge nearest one period later; None where P8 has no edge
+    within half a period of that place"""
+    entering = crossings(time, phi0, threshold, "rise")
+    leaving = crossings(time, phi8, threshold, "rise")
+    entering = entering[(entering >= start) & (entering < end) & (entering + 1.5 * period <= time[-1])]
+    if len(entering) == 0 or len(leaving) == 0:
+        return None
+    expected = entering + period
+    nearest = leaving[np.argmin(np.abs(leaving[None, :] - expected[:, None]), axis=1)]
+    errors = nearest - expected
+    if np.any(np.abs(errors) > period / 2):
+        return None
+    return errors

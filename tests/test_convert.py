@@ -205,6 +205,70 @@ def test_bad_input_fails(tmp_path, capsys, text):
     assert err.startswith("error:")
 
 
+def with_line(path, error, stop=None):
+    """adds P0 rising every CKV period and P8 one period plus error later, P8 stopping at stop"""
+    from guatap.waveform import read_wrdata
+    table = read_wrdata(path)
+    period = 1 / 2.4e9
+    end = table.time[-1]
+    rises = np.arange(0.1e-9, end, period)
+    times = np.unique(np.concatenate([table.time, rises - 10e-12, rises + 10e-12, rises + 200e-12,
+                                      rises + 220e-12, rises + period + error - 15e-12,
+                                      rises + period + error + 15e-12]))
+    times = times[(times >= 0) & (times <= end)]
+
+    def level(rise_times, width, edge):
+        high = np.zeros_like(times)
+        for rise in rise_times:
+            high = np.maximum(high, np.clip(np.minimum((times - rise + edge) / (2 * edge),
+                                                       (rise + width + edge - times) / (2 * edge)), 0, 1))
+        return 1.2 * high
+
+    p0 = level(rises, 200e-12, 10e-12)
+    later = rises + period + error
+    p8 = level(later if stop is None else later[later < stop], 180e-12, 15e-12)
+    columns = [np.interp(times, table.time, table.data[:, k]) for k in range(1, table.data.shape[1])]
+    write_wrdata(path, NAMES + ["v(p0)", "v(p8)"], [times] + columns + [p0, p8])
+    return path
+
+
+LINE = ["--p0", "v(p0)", "--p8", "v(p8)", "--vdd", "1.2"]
+
+
+@pytest.mark.parametrize("error", [3e-12, -3e-12])
+def test_locked_line(tmp_path, capsys, error):
+    path = with_line(write_words(tmp_path / "convert.txt", [word_for(c) for c in sweep(13.5, 0.5)]), error)
+    code, figures, _ = convert(capsys, path, *LINE)
+    assert code == 0
+    assert figures["line_error_ps"] == pytest.approx(3, abs=0.01)
+    assert figures["line_error_mean_ps"] == pytest.approx(error * 1e12, abs=0.01)
+    assert figures["backsteps"] == 0 and figures["codes_seen"] == 32
+
+
+@pytest.mark.parametrize("error", [7e-12, -7e-12])
+def test_unlocked_line_gives_no_codes(tmp_path, capsys, error):
+    path = with_line(write_words(tmp_path / "convert.txt", [word_for(c) for c in sweep(13.5, 0.5)]), error)
+    code, figures, err = convert(capsys, path, *LINE)
+    assert code == 0
+    assert figures == {"line_error_ps": pytest.approx(7, abs=0.01),
+                       "line_error_mean_ps": pytest.approx(error * 1e12, abs=0.01)}
+    assert "more than 6.5 ps" in err
+
+
+def test_stopped_line_gives_nothing(tmp_path, capsys):
+    path = with_line(write_words(tmp_path / "convert.txt", [word_for(c) for c in sweep(13.5, 0.5)]), 0,
+                     stop=FIRST)
+    code, figures, err = convert(capsys, path, *LINE)
+    assert code == 0 and figures == {}
+    assert "not locked" in err
+
+
+def test_line_options_go_together(tmp_path, capsys):
+    path = write_words(tmp_path / "convert.txt", [word_for(5)] * 64)
+    code, figures, err = convert(capsys, path, "--p0", "v(q0)")
+    assert code == 1 and err.startswith("error:")
+
+
 def test_module_entry(tmp_path):
     path = write_words(tmp_path / "convert.txt", [word_for(code) for code in sweep(13.5, 0.5)])
     result = subprocess.run(

@@ -141,17 +141,60 @@ def run_main(capsys, path, *options):
     return code, figures, captured.err
 
 
+def control_columns(time, ready=80e-9, tau=20e-9):
+    """VCTRL falls from the clamp at VDDA to 0.5 V after ready; the meter reads twice the
+    control current, 110 uA at the clamp and 80 uA at lock"""
+    fall = np.where(time < ready, 0.0, 1 - np.exp(-(time - ready) / tau))
+    vctrl = 1.2 - 0.7 * fall
+    current = 110e-6 - 30e-6 * fall
+    return vctrl, 2 * current
+
+
+def test_control_figures():
+    time, columns, _ = scenario(lambda n: T - 0.2 * T * np.exp(-n / 40))
+    vctrl, meter = control_columns(time)
+    figures, reasons = startup_figures(time, *columns, vdd=1.2, vctrl=vctrl, control=meter / 2)
+    assert reasons == []
+    assert figures["vctrl_lock_v"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["control_start_ua"] == pytest.approx(110, abs=0.1)
+    assert figures["control_lock_ua"] == pytest.approx(80, abs=0.1)
+    assert figures["clamp_ratio"] == pytest.approx(110 / 80, abs=1e-3)
+
+
+@pytest.mark.parametrize("overshoot", [1.25, 1.1])
+def test_longest_line(overshoot):
+    # the line starts short, overshoots once to its longest and settles
+    def delay(n):
+        return 0.6 * T if n < 20 else (overshoot * T if n == 60 else T)
+    figures, _ = figures_of(delay)
+    assert figures["line_longest_periods"] == pytest.approx(overshoot, abs=1e-3)
+
+
 def test_main_reads_file(tmp_path, capsys):
     time, columns, _ = scenario(lambda n: T + 2e-12, bias_rise=189e-9)
     path = tmp_path / "startup.txt"
     write_wrdata(path, NAMES, [time] + columns)
     code, figures, _ = run_main(capsys, path)
     assert code == 0
-    assert list(figures) == ["ready_ns", "starts", "cycles", "line_periods", "phase_error_ps",
-                             "lock_cycles", "bias_start_ns"]
+    assert list(figures) == ["ready_ns", "starts", "cycles", "line_longest_periods", "line_periods",
+                             "phase_error_ps", "lock_cycles", "bias_start_ns"]
     assert figures["starts"] == "1"
     assert float(figures["phase_error_ps"]) == pytest.approx(2, abs=0.05)
     assert float(figures["bias_start_ns"]) == pytest.approx(100, abs=0.5)
+
+
+def test_main_reads_control_current(tmp_path, capsys):
+    time, columns, _ = scenario(lambda n: T)
+    vctrl, meter = control_columns(time)
+    path = tmp_path / "startup.txt"
+    write_wrdata(path, NAMES + ["v(vctrl)", "i(vmeter)"], [time] + columns + [vctrl, meter])
+    code, figures, _ = run_main(capsys, path, "--vctrl", "v(vctrl)", "--control", "i(vmeter)",
+                                "--control-scale", "0.5")
+    assert code == 0
+    assert float(figures["control_lock_ua"]) == pytest.approx(80, abs=0.1)
+    assert float(figures["clamp_ratio"]) == pytest.approx(110 / 80, abs=1e-3)
+    code, figures, err = run_main(capsys, path, "--control", "i(vprobe)")
+    assert code == 1 and err.startswith("error:")
 
 
 def test_main_without_lock_exits_zero(tmp_path, capsys):
