@@ -27,8 +27,8 @@ VDRVD vdrvd 0 {vddd}
 VCK ck 0 pulse(0 {vdd} 0 20p 20p 188.333p 416.667p)
 XCKB ckv ck vdrv 0 sg13g2_buf_4
 
-* reference, one conversion every three cycles plus 6.5 ps
-VFR fr 0 pulse(0 {vddd} 34.95n 20p 20p 0.6n 1.2565n)
+* reference, one conversion every six cycles plus 6.5 ps
+VFR fr 0 pulse(0 {vddd} 34.95n 20p 20p 1.2n 2.5065n)
 XFRB fref fr vdrvd 0 sg13g2_buf_2
 
 * calibration logic inputs
@@ -69,18 +69,18 @@ XTDC ckv fref vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 
 
 * start value of vctrl: the control voltage at which the v-to-i carries the lock current,
 * found for this corner by a dc sweep of a copy of the v-to-i alone into a probe diode;
-* the converter's own vctrl is held at 0.3 v for the sweep through a resistor opened for the transient
+* the converter's own vctrl is held at 0.4 v for the sweep through a resistor opened for the transient
 IPROBE vdrv probe 72u
 XPROBE probe probe 0 0 sg13_lv_nmos w=2u l=0.5u
 XFINDER vfind vnfind vpfind vdrv 0 vcdl_vtoi
 VFIND vfind 0 0
 RHOLD vctrl hold 1e12
-VHOLD hold 0 0.3
+VHOLD hold 0 0.4
 .param vstart=0.5
 .ic v(vctrl)={vstart} v(xtdc.xcore.xpfd.ready_l)=0
 
 * the loop settles for 35 ns before the sweep
-.tran 20p 116n
+.tran 20p 196n
 .control
 alter rhold resistance=1
 dc vfind 0.3 0.7 0.01
@@ -90,11 +90,11 @@ alter rhold resistance=1e12
 alterparam vstart=$&vfound
 reset
 echo "vctrl_start = $&vfound"
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(vctrl)
+save v(xtdc.xcore.p0) v(xtdc.xcore.p8) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(vctrl)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata convert.dat v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
-meas tran vctrl_end avg v(vctrl) from=106n to=116n
+wrdata convert.dat v(xtdc.xcore.p0) v(xtdc.xcore.p8) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
+meas tran vctrl_end avg v(vctrl) from=186n to=196n
 .endc
 .end

@@ -45,13 +45,18 @@ XS7 p7 s7 vdda 0 vcdl_input_dummy
 XFN 0 vn 0 0 sg13_lv_nmos w=6.4u l=0.5u ng=2 m=32
 XFP vdda vp vdda vdda sg13_lv_pmos w=12.8u l=0.5u ng=4 m=32
 
+* control current: a copy of the v-to-i on vctrl, one gate more as a second channel would add;
+* the meter carries its two branches, twice the control current
+VMETER vdda meter 0
+XCOPY vctrl copyn copyp meter 0 vcdl_vtoi
+
 * the run ends 250 ns in, so a lock later than about 570 cycles after the origin reads as no lock
 .tran 20p 250n
 .control
-save v(vramp) v(xpfd.run) v(p0) v(p8) v(xbias.vr) v(vctrl)
+save v(vramp) v(xpfd.run) v(p0) v(p8) v(xbias.vr) v(vctrl) i(vmeter)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vramp) v(xpfd.run) v(p0) v(p8) v(xbias.vr)
+wrdata startup.dat v(vramp) v(xpfd.run) v(p0) v(p8) v(xbias.vr) v(vctrl) i(vmeter)
 .endc
 .end

@@ -1,0 +1,196 @@
+guatap coarse line and converters with their real loads at the clamp, near lock and at 1.3 periods
+
+.include ../spice/bias.spice
+.include ../spice/pfd.spice
+.include ../spice/vcdl.spice
+.include ../spice/fine_line.spice
+.include sampler_inputs.sp
+
+.param vdd=1.2 vddd=1.2
+
+* supplies through package resistance, with board decoupling
+VA va 0 {vdd}
+RA va vdda 0.5
+CA vdda 0 100p
+VD vd 0 {vddd}
+RD vd vddd 0.5
+CD vddd 0 100p
+VDRV vdrv 0 {vdd}
+
+* dco clock, 20 ps edges through a kit buffer
+VCK ck 0 pulse(0 {vdd} 0 20p 20p 188.333p 416.667p)
+XCKB ckv ck vdrv 0 sg13g2_buf_4
+
+* control voltage from the bench, set for each point by the search below
+VSET vset 0 {vdd}
+RSET vset vctrl 1k
+
+* the line with its bias and replica, gate open
+XBIAS vddd ready ipump iservo ibuffer ireplica iconv vdda 0 bias
+XVCDL ckv 0 vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vp vbp replica vref iconv vdda 0 vcdl
+XREPLICA replica vref vbp ireplica vdda 0 vcdl_replica_amp
+
+* real loads: the fine line with the sampler inputs on its taps, the pfd input buffers on p0 and p8
+XFINE p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vn vp vdda 0 fine_line
+XSI t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdda vddd 0 sampler_inputs
+XPR r1 p0 vdda 0 pfd_inv_in
+XPRC r2 r1 vdda 0 pfd_inv_clk
+XPF f1 p8 vdda 0 pfd_inv_in
+XPFC f2 f1 vdda 0 pfd_inv_clk
+
+* each point runs 6 ns from its own operating point and is measured over the last 3 ns. The
+* line delay is the sum of the eight intervals from p0 to p8 of one edge, averaged over three
+* edges, and each search takes at most six runs
+.control
+option noinit
+set wr_singlescale
+set wr_vecnames
+save v(ckv) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xvcdl.op0) v(xvcdl.on0) v(xvcdl.op1) v(xvcdl.on1) v(xvcdl.op2) v(xvcdl.on2) v(xvcdl.op3) v(xvcdl.on3) v(xvcdl.op4) v(xvcdl.on4) v(xvcdl.op5) v(xvcdl.on5) v(xvcdl.op6) v(xvcdl.on6) v(xvcdl.op7) v(xvcdl.on7) v(xvcdl.op8) v(xvcdl.on8) v(va)
+
+* every vector that outlives one run is made before the first, so it lives in the constant plot
+let period = 416.667e-12
+let targets = vector(2)
+let targets[0] = period
+let targets[1] = 1.3 * period
+let runs = 0
+let vsup = 0
+let half = 0
+let vnow = 0
+let vnext = 0
+let ynow = 0
+let line = 0
+let n = 0
+let t0 = 0
+let tk = 0
+let tnext = 0
+let which = 0
+let target = 0
+let tries = 0
+let done = 0
+let vclamp = 0
+let lclamp = 0
+let vlock = 0
+let llock = 0
+let vlong = 0
+let llong = 0
+let vhigh = 0
+let yhigh = 0
+let vlow = 0
+let ylow = 0
+let margin = 0
+
+* clamp
+tran 5p 6n 2.5n
+let vsup = v(va)[0]
+let half = vsup / 2
+let vnow = vsup
+let line = 0
+let n = 1
+while n < 4
+  let t0 = -1
+  meas tran t0 when v(p0)=half rise=$&n td=3n
+  let tk = t0
+  foreach k 1 2 3 4 5 6 7 8
+    let tnext = -1
+    meas tran tnext when v(p$k)=half rise=1 td=$&tk
+    let tk = tnext
+  end
+  if t0 > 0 and tk > 0
+    let line = line + (tk - t0) / 3
+  else
+    let line = 1
+  end
+  let n = n + 1
+end
+let runs = runs + 1
+let vclamp = vnow
+let lclamp = line
+let lclamp = lclamp / period
+echo "vctrl_clamp_v = $&vclamp"
+echo "line_clamp_periods = $&lclamp"
+wrdata skew_clamp.dat v(ckv) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xvcdl.op0) v(xvcdl.on0) v(xvcdl.op1) v(xvcdl.on1) v(xvcdl.op2) v(xvcdl.on2) v(xvcdl.op3) v(xvcdl.on3) v(xvcdl.op4) v(xvcdl.on4) v(xvcdl.op5) v(xvcdl.on5) v(xvcdl.op6) v(xvcdl.on6) v(xvcdl.op7) v(xvcdl.on7) v(xvcdl.op8) v(xvcdl.on8)
+
+* searches: lock, then 1.3 periods. A bracket [vlow, vhigh] holds the target line between a
+* long (or stopped) and a short one; until a long line is seen vctrl steps down 0.1 V a run,
+* then regula falsi on the inverse delay, kept a tenth of the bracket inside its ends
+let vhigh = vsup
+let yhigh = 1 / (lclamp * period)
+let vlow = 0
+let ylow = 0
+let vnow = vsup / 2
+let which = 0
+while which < 2
+  let target = targets[which]
+  let tries = 0
+  let done = 0
+  while done = 0
+    alter vset dc = $&vnow
+    tran 5p 6n 2.5n
+    let runs = runs + 1
+    let line = 0
+    let n = 1
+    while n < 4
+      let t0 = -1
+      meas tran t0 when v(p0)=half rise=$&n td=3n
+      let tk = t0
+      foreach k 1 2 3 4 5 6 7 8
+        let tnext = -1
+        meas tran tnext when v(p$k)=half rise=1 td=$&tk
+        let tk = tnext
+      end
+      if t0 > 0 and tk > 0
+        let line = line + (tk - t0) / 3
+      else
+        let line = 1
+      end
+      let n = n + 1
+    end
+    let ynow = 1 / line
+    let tries = tries + 1
+    echo "search: vctrl $&vnow V, line $&line s"
+    if abs(line - target) < 0.01 * target or tries > 5
+      let done = 1
+    else
+      if line < target
+        let vhigh = vnow
+        let yhigh = ynow
+      else
+        let vlow = vnow
+        let ylow = ynow
+      end
+      if vlow = 0
+        let vnow = max(vnow - 0.1, 0.2)
+      else
+        let vnext = vlow + (1 / target - ylow) * (vhigh - vlow) / (yhigh - ylow)
+        let margin = 0.1 * (vhigh - vlow)
+        let vnow = min(max(vnext, vlow + margin), vhigh - margin)
+      end
+    end
+  end
+  if which = 0
+    let vlock = vnow
+    let llock = line / period
+    echo "vctrl_lock_v = $&vlock"
+    echo "line_lock_periods = $&llock"
+    wrdata skew_lock.dat v(ckv) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xvcdl.op0) v(xvcdl.on0) v(xvcdl.op1) v(xvcdl.on1) v(xvcdl.op2) v(xvcdl.on2) v(xvcdl.op3) v(xvcdl.on3) v(xvcdl.op4) v(xvcdl.on4) v(xvcdl.op5) v(xvcdl.on5) v(xvcdl.op6) v(xvcdl.on6) v(xvcdl.op7) v(xvcdl.on7) v(xvcdl.op8) v(xvcdl.on8)
+    if line < 1.3 * period
+      let vhigh = vnow
+      let yhigh = ynow
+    end
+    if ylow > 1 / (1.3 * period)
+      let vlow = 0
+      let ylow = 0
+    end
+    let vnow = vnow - 0.05
+  else
+    let vlong = vnow
+    let llong = line / period
+    echo "vctrl_long_v = $&vlong"
+    echo "line_long_periods = $&llong"
+    wrdata skew_long.dat v(ckv) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xvcdl.op0) v(xvcdl.on0) v(xvcdl.op1) v(xvcdl.on1) v(xvcdl.op2) v(xvcdl.on2) v(xvcdl.op3) v(xvcdl.on3) v(xvcdl.op4) v(xvcdl.on4) v(xvcdl.op5) v(xvcdl.on5) v(xvcdl.op6) v(xvcdl.on6) v(xvcdl.op7) v(xvcdl.on7) v(xvcdl.op8) v(xvcdl.on8)
+  end
+  let which = which + 1
+end
+echo "search_runs = $&runs"
+.endc
+.end
