@@ -5,11 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
-from guatap.trims import FINE_DWELL, FINE_START, FINE_WINDOWS, UNTRIMMED, parse_windows, windows_text
+from guatap.trims import FINE_DWELL, FINE_START, FINE_WINDOWS, SAMPLE_WINDOWS, UNTRIMMED, parse_windows, windows_text
 from guatap.waveform import WaveformError, crossings, explain, line_errors, read_wrdata, report, run
 
 TAPS = 32
 SLICES = 8
+
+# what a mismatch sample's three windows decide
+SAMPLE_FIGURES = {"step_mean_ps", "step_even_ps", "step_odd_ps", "step_min_ps", "step_max_ps",
+                  "offset_max_ps", "trim_cover_ps", *(f"offset_ps_{i}" for i in range(SLICES))}
 
 
 def edge_times(time, ref, taps, threshold, ref_edge="rise"):
@@ -103,6 +107,8 @@ def trim_figures(table, name, center):
     highest = values.max(axis=0)
     lowest = values.min(axis=0)
     figures = {f"{name}_step_ps": np.mean(highest - lowest) / (codes[-1] - codes[0]) * 1e12}
+    if center is None:
+        return figures, []
     middle = span_at(table, center)
     if middle is None:
         return figures, [f"no {name} codes on both sides of the centre code {center}"]
@@ -190,6 +196,8 @@ def parse(argv):
     parser.add_argument("--target", type=float)
     parser.add_argument("--center", type=float, default=7.5)
     parser.add_argument("--locked", type=float, default=6.5e-12)
+    parser.add_argument("--sample-windows", type=int, default=SAMPLE_WINDOWS,
+                        help="leading windows that a mismatch sample's shorter record holds")
     parser.add_argument("--ref-edge", choices=("rise", "fall"), default="rise")
     return parser.parse_args(argv)
 
@@ -215,9 +223,26 @@ def fine(args):
     ref = table.column(args.ref)
     phi8 = table.column(args.p8)
     taps = [table.column(args.tap_pattern.format(j=j)) for j in range(TAPS)]
+
+    # a mismatch sample runs only the leading windows, which decide the trim's cover
+    whole = int((table.time[-1] + 1e-15 - args.start) // args.dwell)
+    if whole >= len(windows):
+        sample = False
+    elif whole == args.sample_windows:
+        sample = True
+        ends = {(min(span_codes), args.untrimmed), (max(span_codes), args.untrimmed),
+                (args.untrimmed, args.untrimmed)}
+        if not ends <= set(windows[:whole]):
+            raise WaveformError(f"a sample's windows {windows_text(windows[:whole])} must hold "
+                                f"{windows_text(sorted(ends))}")
+        windows = windows[:whole]
+        codes = codes[:whole]
+        offsets = offsets[:whole]
+        explain(f"a mismatch sample's record: windows {windows_text(windows)} only")
+    else:
+        raise WaveformError(f"the file ends at {table.time[-1]:.6e} s, after {whole} whole windows, "
+                            f"neither all {len(windows)} nor a sample's {args.sample_windows}")
     end = args.start + len(windows) * args.dwell
-    if end > table.time[-1] + 1e-15:
-        raise WaveformError(f"the file ends at {table.time[-1]:.6e} s, before the last window ({end:.6e} s)")
 
     # the taps count only on a locked line
     errors = line_errors(table.time, ref, phi8, args.vdd / 2, args.period, args.start, end)
@@ -236,7 +261,11 @@ def fine(args):
     delays = code_delays(table.time, ref, taps, args.vdd / 2, args.period, len(windows),
                          args.start, args.dwell, args.settle, args.ref_edge)
     spans, shifts = by_code(delays, codes, offsets, args.untrimmed)
-    figures, reasons = fine_figures(spans, args.period, args.untrimmed, args.target, args.center, shifts)
+    if sample:
+        figures, reasons = fine_figures(spans, args.period, args.untrimmed, args.target, None, shifts)
+        figures = {name: value for name, value in figures.items() if name in SAMPLE_FIGURES}
+    else:
+        figures, reasons = fine_figures(spans, args.period, args.untrimmed, args.target, args.center, shifts)
 
     # rail residual before each edge, at every span code
     residuals = []

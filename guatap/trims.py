@@ -6,10 +6,12 @@ UNTRIMMED = 8
 BITS = 4
 
 # span code and offset code of each window of the fine bench, in the order applied: the
-# untrimmed state first, every span code, then the offset codes that decide its step and reach
-FINE_WINDOWS = ([(UNTRIMMED, UNTRIMMED)]
-                + [(code, UNTRIMMED) for code in range(16) if code != UNTRIMMED]
+# untrimmed state and the two ends of the span trim first, which are all that a mismatch
+# sample runs, then the other span codes and the offset codes that decide its step and reach
+FINE_WINDOWS = ([(UNTRIMMED, UNTRIMMED), (0, UNTRIMMED), (15, UNTRIMMED)]
+                + [(code, UNTRIMMED) for code in range(1, 15) if code != UNTRIMMED]
                 + [(UNTRIMMED, 0), (UNTRIMMED, 7), (UNTRIMMED, 15)])
+SAMPLE_WINDOWS = 3
 FINE_START = 12e-9
 FINE_DWELL = 1.25e-9
 EDGE = 0.1e-9

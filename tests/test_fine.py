@@ -243,10 +243,31 @@ def test_reference_edge(tmp_path, capsys):
     assert first == pytest.approx(80 + T / 2 / PS, abs=0.01)
 
 
-def test_file_shorter_than_windows(tmp_path, capsys):
-    path = write_case(tmp_path / "fine.raw")
-    more = windows_text(list(FINE_WINDOWS) + [(8, 1)])
-    code, figures, err = run_main(capsys, path, "--windows", more)
+def test_sample_record_gives_the_cover(tmp_path, capsys):
+    error = np.array([0, 0, 0, 0, 0, -3.0, 0, 0]) * PS
+    path = write_case(tmp_path / "fine.raw", windows=FINE_WINDOWS[:3], error=error)
+    code, figures, err = run_main(capsys, path)
+    assert code == 0
+    assert figures["trim_cover_ps"] == pytest.approx(8.9, abs=0.01)
+    assert figures["step_mean_ps"] == pytest.approx(13.0208 - 1 / 8, abs=0.01)
+    for name in ("span_error_ps", "trim_reach_ps", "trim_step_ps", "offset_trim_step_ps"):
+        assert name not in figures
+    assert "sample" in err
+
+
+def test_sample_windows_must_hold_the_ends(tmp_path, capsys):
+    windows = [(8, 8), (0, 8), (3, 8)] + [w for w in FINE_WINDOWS if w not in [(8, 8), (0, 8), (3, 8)]]
+    path = write_case(tmp_path / "fine.raw", windows=windows[:3])
+    code, figures, err = run_main(capsys, path, "--windows", windows_text(windows))
+    assert code == 1 and figures == {}
+    assert err.startswith("error:")
+
+
+@pytest.mark.parametrize("written, listed", [(FINE_WINDOWS[:5], FINE_WINDOWS),
+                                             (FINE_WINDOWS, list(FINE_WINDOWS) + [(8, 1)])])
+def test_file_between_sample_and_whole(tmp_path, capsys, written, listed):
+    path = write_case(tmp_path / "fine.raw", windows=written)
+    code, figures, err = run_main(capsys, path, "--windows", windows_text(listed))
     assert code == 1 and figures == {}
     assert err.startswith("error:")
 
