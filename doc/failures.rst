@@ -336,6 +336,95 @@ Differential to CMOS converter at the slow corner (open)
       inverters: the self-bias settles over several nanoseconds and the
       inverters have too little gain at 2.4 GHz at ss.
 
+DC-coupled converter on the reference current (open)
+   The converter was redesigned as a DC-coupled stage biased from ICONV, with
+   one output stage on P whose input swings about the trip point of a replica
+   of that stage. Each attempt was run in the converter bench (or in hand
+   runs of the same front of the line: input cell, two shaping stages,
+   stages 0 to 3, converters on phases 0 to 2 with a slice input and a pfd
+   input on every P, VCTRL held through 1 kOhm). The output stage was three
+   0.3/0.15 um units in parallel and its replica one such unit, so that both
+   trip at the same point (0.54, 0.58 and 0.62 V at slow, typical and fast).
+   At ss, 1.08 V, -40 C that stage has little drive at its trip point: a
+   0.45 um NMOS at 0.25 V above the trip carries about 20 uA against the 4
+   to 5 fF of P. ICONV measured about 4.9 uA at slow against 10 uA at
+   typical.
+
+   1. Folded cascode: NMOS pair 1.5/0.13 um on twice ICONV, PMOS sources
+      and cascodes, NMOS mirror, replica unit on the output node. At slow
+      with VCTRL at VDDA the fold nodes sat at 0.89 to 1.02 V, so the PMOS
+      sources ran in triode and the output node moved only 0.44 to 0.70 V
+      about a 0.54 V trip; P passed no edge. Doubling every current left the
+      swing at 0.45 to 0.71 V, at 59 uA (slow) and 136 uA (typical). With
+      a cascode in saturation the output cannot rise above about
+      VDDA - 0.35 V at slow, too little above the trip (hand runs of the
+      front of the line).
+   2. NMOS source followers on ICONV into a PMOS pair (2/0.13 um, three
+      times ICONV) with an NMOS mirror: the followers' outputs sat at 0.19
+      to 0.45 V at slow and fell at about 1.4 mV/ps, limited by their bias
+      current into the PMOS gates, so the output node crossed the trip
+      145 ps after the stage's crossing and P reached 0.17 V at most; 35 uA
+      at slow, 85 uA at typical (hand runs of the front of the line).
+   3. NMOS pair of 0.4/0.5 um (the same gate area as 1.5/0.13 um) on four
+      times ICONV, so that its common source sits near 0.2 V at slow, into
+      a PMOS mirror, with the replica unit on the output node. In the
+      converter bench (signoff sim, typical) at the clamp: 150 ps to the
+      rising P, 115 ps to the falling P, 41 % duty, 0.23 V above and 0.22 V
+      below the trip, 62 uA; where the line is 1.3 periods long (VCTRL
+      0.386 V, 68.3 ps a stage) P passed 1 of 8 edges. At the lock point
+      (VCTRL 0.478 V, hand run) 149 and 125 ps, 43 %, 58 uA, and at fast
+      (0.37 V) 129 and 94 ps, 41 %. At slow, P swung only 0.42 to 0.88 V at
+      the clamp and passed no full edge; without the replica unit the
+      output node reached 0.22 to 0.91 V but P still only 0 to 0.71 V, and
+      twice the tail current (48 uA at slow) gave 141 and 171 ps. The long
+      pair cannot sink more than about 20 uA at its gate drive, so more
+      bias does not buy speed.
+   4. Cross-coupled PMOS loads (0.4/0.13 um) on the pair 1.5/0.13 um, whose
+      common source has 0.2 pF to VDDA and sinks four times ICONV. The
+      strong pair makes this the fastest at typical and fast (bench at the
+      clamp: 71 and 133 ps, 65 % duty, 52 uA at typical; 43 and 94 ps,
+      62 %, 79 uA at fast), but the pair must overpower a fully-on PMOS, and
+      that ratio fails at the smaller phase swing: at 68 ps a stage P passed
+      no edge at typical or fast. At slow a 0.4 um PMOS raised the output
+      node only to 0.72 V within a half period, and 0.5 or 0.6 um PMOS held
+      the latch against the pair (hand runs of the front of the line). The
+      latch also kept P high after the gate closed at the clamp.
+
+   None of the four meets the working range at slow, and 3 and 4 lose edges
+   at 68 ps a stage even at typical. With attempt 3 in all nine places the
+   start-up bench at typical did not lock (signoff sim: 2.45 periods, 603 ps
+   of phase error), and the line, V-to-I and replica drew 1.87 mA at
+   VCTRL 0.478 V (hand run at typical). Attempt 3 stays in vcdl.spice as
+   vcdl_converter, with the INN device widened to 0.5 um so that P rests
+   low (below), and is run by the converter bench only; the line keeps the
+   AC-coupled converter. In the converter bench at slow it passed no edge
+   at the clamp (P crossed half the supply 193 ps after the rising crossing
+   and 152 ps after the falling one, but reached neither 20 % nor 80 % of
+   the supply, at 28 uA), and the line itself stopped short of 68 ps a
+   stage (below). Open.
+
+Stage swing at slow below the lock current (open)
+   In hand runs of the front of the line at ss, 1.08 V, -40 C, VCTRL at
+   0.50 V put VBP at 0.60 V, which turns the PMOS loads off, and the phase
+   swung only 0.71 to 0.97 V; at 0.45 V the replica amplifier drove VBP to
+   VDDA and the swing fell to 0.15 V. Once the PMOS loads are off, the
+   12 kOhm poly loads alone set the swing, which then falls with the tail
+   current. In the converter bench at slow the search for 68 ps a stage
+   stopped at 63 ps (VCTRL 0.350 V) after its seven runs. Loads and replica
+   of 18 kOhm raised the swing at 0.50 V to 0.30 V, but at 0.45 V VBP still
+   went to VDDA; that change had no run at typical or fast and was not kept.
+
+Idle line differential decays along the line
+   With the gate closed, the DC differential of each stage's output is its
+   input's times the stage's DC gain, which the split tail keeps below one.
+   In hand runs of the front of the line at typical, converters with a
+   symmetric pair on phases 1 and 2 rested with P at 0.10 and 0.25 V, their
+   output nodes within 40 mV of the trip. The converter's pair is therefore skewed (0.5
+   um on the INN side against 0.4 um) so that with no input it rests with
+   P low: P then rested at 99 mV after the line ran and the gate closed
+   (bench, typical). The skew is common to every converter, so it moves
+   all phases by the same time.
+
 Charge pump, amplifier and bias
 -------------------------------
 

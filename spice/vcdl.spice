@@ -2,17 +2,8 @@
 
 .subckt vcdl CKV RUNB VCTRL READY CKB P0 P1 P2 P3 P4 P5 P6 P7 P8 VN VP VBP REP VREF ICONV VDDA VSS
 
-* ckv buffer and gate
-XMPI CKB CKV VDDA VDDA sg13_lv_pmos w=2u l=0.13u  $ 2:1 for equal edges, drives gate and start latch
-XMNI CKB CKV VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMPG1 g1 CKB VDDA VDDA sg13_lv_pmos w=4u l=0.13u  $ stacked pmos of the nor doubled
-XMPG2 G RUNB g1 VDDA sg13_lv_pmos w=4u l=0.13u
-XMNG1 G CKB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMNG2 G RUNB VSS VSS sg13_lv_nmos w=1u l=0.13u
-Cw_ckb CKB VSS 1f  $ wire to gate and latch, estimate
-
-* single-ended to differential
-XIN G ckp ckn VDDA VSS vcdl_split
+* ckv buffer, gate and single-ended to differential
+XIN CKV RUNB CKB ckp ckn VDDA VSS vcdl_input
 
 * two shaping stages and stage 0 bring the edge to the line's own swing, stages 1 to 8 are
 * the locked line, stage 9 loads p8
@@ -34,24 +25,27 @@ XE9 op9 on9 VSS vcdl_end
 XE9C op9 on9 VSS vcdl_end
 
 * converters, one per phase
-XC0 op0 on0 P0 VN VP VDDA VSS vcdl_converter
-XC1 op1 on1 P1 VN VP VDDA VSS vcdl_converter
-XC2 op2 on2 P2 VN VP VDDA VSS vcdl_converter
-XC3 op3 on3 P3 VN VP VDDA VSS vcdl_converter
-XC4 op4 on4 P4 VN VP VDDA VSS vcdl_converter
-XC5 op5 on5 P5 VN VP VDDA VSS vcdl_converter
-XC6 op6 on6 P6 VN VP VDDA VSS vcdl_converter
-XC7 op7 on7 P7 VN VP VDDA VSS vcdl_converter
-XC8 op8 on8 P8 VN VP VDDA VSS vcdl_converter
+* the line keeps the ac-coupled converter: vcdl_converter below does not yet hold the working
+* range and is probed on its own bench
+XC0 op0 on0 P0 VN VP VDDA VSS vcdl_converter_ac
+XC1 op1 on1 P1 VN VP VDDA VSS vcdl_converter_ac
+XC2 op2 on2 P2 VN VP VDDA VSS vcdl_converter_ac
+XC3 op3 on3 P3 VN VP VDDA VSS vcdl_converter_ac
+XC4 op4 on4 P4 VN VP VDDA VSS vcdl_converter_ac
+XC5 op5 on5 P5 VN VP VDDA VSS vcdl_converter_ac
+XC6 op6 on6 P6 VN VP VDDA VSS vcdl_converter_ac
+XC7 op7 on7 P7 VN VP VDDA VSS vcdl_converter_ac
+XC8 op8 on8 P8 VN VP VDDA VSS vcdl_converter_ac
 
-* pfd input dummies on p1 to p7, slice input dummy on p8
-XD1 P1 d1 VDDA VSS vcdl_input_dummy
-XD2 P2 d2 VDDA VSS vcdl_input_dummy
-XD3 P3 d3 VDDA VSS vcdl_input_dummy
-XD4 P4 d4 VDDA VSS vcdl_input_dummy
-XD5 P5 d5 VDDA VSS vcdl_input_dummy
-XD6 P6 d6 VDDA VSS vcdl_input_dummy
-XD7 P7 d7 VDDA VSS vcdl_input_dummy
+* every converter output carries one slice input and one pfd input buffer: p1 to p7 drive a
+* slice and a pfd dummy, p8 a slice dummy and the pfd, p0 a slice and the pfd
+XD1 P1 d1 VDDA VSS vcdl_pfd_dummy
+XD2 P2 d2 VDDA VSS vcdl_pfd_dummy
+XD3 P3 d3 VDDA VSS vcdl_pfd_dummy
+XD4 P4 d4 VDDA VSS vcdl_pfd_dummy
+XD5 P5 d5 VDDA VSS vcdl_pfd_dummy
+XD6 P6 d6 VDDA VSS vcdl_pfd_dummy
+XD7 P7 d7 VDDA VSS vcdl_pfd_dummy
 XD8 P8 d8 VDDA VSS vcdl_input_dummy
 
 * v-to-i: one control current, mirrored into separate diodes for the coarse tails and the
@@ -69,12 +63,7 @@ XCP VDDA VP VDDA VDDA sg13_lv_pmos w=5u l=5u
 XMCB ICONV ICONV VSS VSS sg13_lv_nmos w=2u l=0.5u  $ diode for the converters' own bias
 
 * replica half-stage and its swing reference at vdda/2; the amplifier closing the loop on vbp sits outside
-XRL REP VBP VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u
-XRR REP VDDA VSS rppd w=0.5u l=24u b=0  $ as a stage load
-XRM REP VDDA rcs VSS sg13_lv_nmos w=1.5u l=0.13u  $ as a stage input device, fully on
-XRT rcs vbn VSS VSS sg13_lv_nmos w=2u l=0.5u
-XDV1 VDDA VREF VSS rppd w=0.5u l=150u b=0  $ about 75 kohm each, 8 ua
-XDV2 VREF VSS VSS rppd w=0.5u l=150u b=0
+XREP REP VREF vbn VBP VDDA VSS vcdl_replica
 
 * load bias parked at the fast end until ready
 XPKI readyb READY VDDA VSS vcdl_inverter
@@ -90,6 +79,26 @@ XMPD VPI VPI VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ low vsg, so the clamp s
 XMPM VN VPI VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ 1:1 into the vn diode
 XMND VN VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ vn diode, short so that the pmos mirror keeps its headroom at the clamp at ss, 85 c
 .ends vcdl_vtoi
+
+.subckt vcdl_input CKV RUNB CKB OUTP OUTN VDDA VSS
+XMPI CKB CKV VDDA VDDA sg13_lv_pmos w=2u l=0.13u  $ 2:1 for equal edges, drives gate and start latch
+XMNI CKB CKV VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMPG1 g1 CKB VDDA VDDA sg13_lv_pmos w=4u l=0.13u  $ stacked pmos of the nor doubled
+XMPG2 G RUNB g1 VDDA sg13_lv_pmos w=4u l=0.13u
+XMNG1 G CKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMNG2 G RUNB VSS VSS sg13_lv_nmos w=1u l=0.13u
+Cw_ckb CKB VSS 1f  $ wire to gate and latch, estimate
+XIN G OUTP OUTN VDDA VSS vcdl_split
+.ends vcdl_input
+
+.subckt vcdl_replica REP VREF VBN VBP VDDA VSS
+XRL REP VBP VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u
+XRR REP VDDA VSS rppd w=0.5u l=24u b=0  $ as a stage load
+XRM REP VDDA rcs VSS sg13_lv_nmos w=1.5u l=0.13u  $ as a stage input device, fully on
+XRT rcs VBN VSS VSS sg13_lv_nmos w=2u l=0.5u
+XDV1 VDDA VREF VSS rppd w=0.5u l=150u b=0  $ about 75 kohm each, 8 ua
+XDV2 VREF VSS VSS rppd w=0.5u l=150u b=0
+.ends vcdl_replica
 
 * nmos pair, poly load with a pmos on vbp in parallel, split tail with capacitive degeneration
 .subckt vcdl_stage INP INN OUTP OUTN VBN VBP VDDA VSS
@@ -131,7 +140,7 @@ XMN VSS N VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * differential to cmos, true ckv at p: a resistor-loaded pair, ac-coupled into two push-pull
 * comparators biased at a fixed current, so each trips about its own input's mean at every corner
-.subckt vcdl_converter INP INN P VBN VPB VDDA VSS
+.subckt vcdl_converter_ac INP INN P VBN VPB VDDA VSS
 
 * input pair
 XM1 pre1 INP tail VSS sg13_lv_nmos w=1.5u l=0.13u  $ 0.2 um2, the most a phase node can take
@@ -175,7 +184,28 @@ XB2P cmp2_bb cmp2_b VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
 XB2N cmp2_bb cmp2_b VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XO2P P cmp2_bb VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XO2N P cmp2_bb VSS VSS sg13_lv_nmos w=0.25u l=0.13u
+.ends vcdl_converter_ac
+
+* differential to cmos, dc-coupled, true ckv at p: a pair on a low common source into a pmos
+* mirror, whose output is held about the trip point of the output stage by one unit of it
+.subckt vcdl_converter INP INN P IB VDDA VSS
+XM1 n INP tail VSS sg13_lv_nmos w=0.4u l=0.5u  $ 0.2 um2 as a stage input, long so the common source sits near 0.2 v at slow
+XM2 m INN tail VSS sg13_lv_nmos w=0.5u l=0.5u  $ wider on purpose, so p rests low when the idle line's differential has decayed
+XT tail IB VSS VSS sg13_lv_nmos w=2u l=0.5u m=4  $ four times iconv
+XPD m m VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XPM n m VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+
+* trip reference and output stage, built from one unit so that both trip at the same point
+XR n n VDDA VSS vcdl_converter_unit
+XO1 n P VDDA VSS vcdl_converter_unit
+XO2 n P VDDA VSS vcdl_converter_unit
+XO3 n P VDDA VSS vcdl_converter_unit
 .ends vcdl_converter
+
+.subckt vcdl_converter_unit A Y VDDA VSS
+XMP Y A VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends vcdl_converter_unit
 
 * symmetric ota, output rises with inp
 .subckt vcdl_replica_amp INP INN OUT IREF VDDA VSS
@@ -196,8 +226,14 @@ XMP Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends vcdl_inverter
 
-* same input as a pfd input buffer and a slice buffer's first inverter
+* copy of a slice buffer's first inverter
 .subckt vcdl_input_dummy A Y VDDA VSS
+XMP Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends vcdl_input_dummy
+
+* copy of the pfd's input buffer
+.subckt vcdl_pfd_dummy A Y VDDA VSS
 XMP Y A VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w=0.45u l=0.13u
-.ends vcdl_input_dummy
+.ends vcdl_pfd_dummy
