@@ -305,6 +305,36 @@ First interval long
    stages need several stages to reach the line's own swing. Fix: two shaping
    stages ahead of stage 0, with the same loads as the line.
 
+Line range at slow (open)
+   The plan's working range ends where the line is 1.3 periods long (68 ps a
+   stage). Hand runs of the whole vcdl at ss, 1.08 V, -40 C with VCTRL held
+   (slice-input and PFD-input loads on P0 to P8, measured over 6 to 10 ns)
+   found the stage delay saturating near 63 ps. At VCTRL 0.60 V the stages
+   ran at 49 ps with 0.32 V of swing and P8 passed every edge; at 0.50 V the
+   replica drove VBP to 0.60 V, the PMOS loads turned off, the stages in the
+   middle of the line swung 0.22 V at about 60 ps while the last ones slowed
+   to 70 ps and grew to 0.36 V, and P8 passed no edge; at 0.45 V VBP sat at
+   VDDA and the swing fell to 0.11 to 0.16 V. Cause: once the PMOS loads are
+   off, the 12 kOhm poly load alone sets the node's RC, so a lower current
+   only shrinks the swing, and the stage's gain at 2.4 GHz falls towards one.
+   Three changes were tried in the same hand runs:
+
+   1. Loads of 20 kOhm with 1.2 um PMOS (same replica): the stages reached
+      65 ps at 0.50 V in a front-of-line run, but with 0.20 V of swing, and
+      the fastest stage at the clamp stayed at 31.8 ps.
+   2. Loads of 20 kOhm with 1.6 um PMOS and a replica swing of 0.6 VDDA
+      instead of 0.5: the delays along the line spread from 59 to 87 ps at
+      0.50 V, the swing grew from 0.23 V at stage 0 to 0.57 V at stage 8,
+      and P8 passed one edge in 4 ns; at the clamp 36.7 ps.
+   3. As 2 with 48 kOhm of degeneration between the split tails, and
+      separately the present loads with 24 kOhm of degeneration: the later
+      stages slowed further (102 ps from stage 6 to 8 at 0.50 V) and P8
+      passed no edge at 0.50 V, five of ten edges at 0.55 V.
+
+   The line is kept as it was. At slow it runs evenly to about 60 ps a
+   stage (1.15 periods), just above the 8/7 of a period that the start
+   logic's guard allows, and not to 1.3 periods.
+
 V-to-I current at the lock
    The lock current is near 80 uA at every corner, but the V-to-I puts it at
    0.51 V at typical, 0.63 V at ss, -40 C and 0.39 V at ff, 85 C (DC sweep of
