@@ -37,7 +37,7 @@ RT2 trim2_s trim2 1k
 VT3 trim3_s 0 pwl(0 0 41.50n 0 41.60n {vddd})
 RT3 trim3_s trim3 1k
 
-XTDC ckv vddd trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vctrl vdda 0 tdc_core
+XTDC ckv vddd trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vctrl vdda 0 tdc_core
 XSI t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdda vddd 0 sampler_inputs
 
 * start value of vctrl: the control voltage at which the v-to-i carries the lock current,
