@@ -34,6 +34,85 @@ Multiplier on a subcircuit
    takes its multiplicity as a parameter ``n`` and passes it to its devices'
    ``m``.
 
+The entries below come from two probes that are kept outside the project.
+The line probe is the coarse line with its bias, replica amplifier and
+converters, VCTRL held through 1 kOhm at the value that puts P8 one period
+after P0, the fine line on its own supply and the taps loaded by the sampler's
+input devices. The slice bench drives eight slices from converter-like output
+stages at a set duty cycle of P, with VN from a 68 uA diode (the control
+current measured at lock at all three corners). Residuals are read when a
+tap's node starts its next edge.
+
+Rising taps pulled up through a pmos switch
+   In the line probe at ss, 1.08 V, -40 C (VCTRL 0.585 V, 52 % duty), the
+   slice of commit 1859f5c gave steps of 17.6, 14.0 and 7.5 ps in slice 0 and
+   left tap 3 142 mV short of VDDA before its next edge. Cause: the VP diode
+   runs at about 0.35 V of overdrive, so a starving pmos and a pmos switch in
+   series have no headroom at mid-rail at ss and the switch sets the edge;
+   the pmos then leaves saturation 0.4 V below the rail and the tail does not
+   settle. Fix: every timed edge is a falling node pulled down by an nmos on
+   VN, and each tap is an inverter on its node. VP is no longer used by the
+   fine line.
+
+Element reset starved on VP
+   Restoring each element node through a pmos on VP was tried so that both
+   edges of a node would follow the control current. In hand runs of four
+   elements driven by a sharp edge at 40 % duty, the switch-at-node version
+   left tap 3 262 mV above VSS before its next edge at ss, and with the switch
+   at the rail and the starving pmos below it the switch's drain joined the
+   falling node and tap 0 came 158 ps after the input at typical. Fix: a plain
+   pmos reset.
+
+Step cells with a pmos half
+   With complementary step cells (0.15/0.2 um gates behind minimum switches)
+   the trim step was 1.80 ps at typical and 2.05 ps at ff in the slice bench
+   at 40 % duty, while the untrimmed step moved by -4 %. With 0.15/0.13 um
+   cells the off state was 58 % of the on state, and 15 cells at code 7.5
+   exceeded three units, so node 3 had no room for a fixed load. Fix: a single
+   nmos gate of 0.15/0.22 um, off at 42 % of on, which gave 1.75 ps at typical
+   and 1.60 ps at ff in the line probe.
+
+Offset stage at the slow corner (open)
+   The input stage is the offset stage, a starved nmos pulling node o down
+   from VDDA with the offset bank on it and a plain reset from P. In the
+   slice bench at ss, 1.08 V, -40 C with 40 % duty no tap crossed mid-rail,
+   and at 50 % duty the trim step was 0.89 ps and the offset step 0.93 ps. In
+   the line probe at ss (VCTRL 0.58 V, 52 % duty) slice 0 gave steps of 15.9,
+   14.8 and 13.6 ps, the span against code was not monotonic and taps stayed up
+   to 41 mV from their rails. Cause: node o carries about 14 fF (the bank, the
+   buffer's gates and the stage's drains), so at ss both its starved fall and
+   its reset take most of a half period, and the buffer and the element
+   resets lose what is left. A 2 um reset helped at 50 % duty but stopped the
+   slice at 40 %. A starved pre-stage that delays the reset edge, a
+   three-inverter buffer after node o and an offset bank of two cells a step
+   each failed at ss in the same bench. Open.
+
+Tap 3 settling at 40 % duty (open)
+   In the slice bench at 40 % duty the taps did not come within 5 mV of VDDA
+   before their next edge: 21 mV on tap 1 and 35.5 mV on tap 3 at span and
+   offset code 15 at typical, 24 mV at ff. In the line probe at 52 % duty every
+   tap settled except tap 3 at span code 15 (25.4 mV at offset code 15 at
+   typical, 8.4 mV at ff). Cause: the offset stage falls slowly and resets
+   fast, so the high half of P reaches the elements about 50 ps shorter.
+   Open.
+
+Fine step at ff (open)
+   Centred at typical (12.96 ps mean step and a 38.9 ps span at code 8 in the
+   line probe), the untrimmed step was 11.53 ps at ff, 11.4 % low, against
+   +-8 %. The trim reached +11.85/-12.18 ps at ff and the offset trim
+   +11.51/-13.95 ps at typical, each just short of +-12 ps. Open.
+
+Fine line power (open)
+   The fine line drew 2.25 mA at typical with complementary step cells and
+   2.2 times the control current in the elements (slice bench), 2.14 mA with
+   nmos step cells, and 2.31 mA in the final sizing (line probe, typical;
+   2.74 mA at ff), against 1.3 mA. The sampler inputs and wires alone take
+   4.4 fF a tap (0.41 mA for 32 taps), the units and both banks are set at
+   about 7.7 step cells a unit by the ratio of 1.7 ps to 13 ps and by the
+   smallest cell whose off state leaves room for the fixed load, and the
+   element switches, the buffer and the offset node add about 40 fF a slice.
+   The lowest sum found by this count is about 1.6 mA. Open.
+
 Delay line and PFD
 ------------------
 
