@@ -88,13 +88,13 @@ Offset stage at the slow corner (open)
    each failed at ss in the same bench. Open.
 
 Tap 3 settling at 40 % duty (open)
-   In the slice bench at 40 % duty the taps did not come within 5 mV of VDDA
-   before their next edge: 21 mV on tap 1 and 35.5 mV on tap 3 at span and
-   offset code 15 at typical, 24 mV at ff. In the line probe at 52 % duty every
-   tap settled except tap 3 at span code 15 (25.4 mV at offset code 15 at
-   typical, 8.4 mV at ff). Cause: the offset stage falls slowly and resets
-   fast, so the high half of P reaches the elements about 50 ps shorter.
-   Open.
+   In the slice bench at 40 % duty taps 1 to 3 stayed 20 to 36 mV short of
+   VDDA before their next edge at typical (24 mV at ff), and at span code 15
+   node 3 was reset before it reached its low rail. In the line probe at 52 %
+   duty every tap settled except tap 3 at span code 15 (25.4 mV at offset code
+   15 at typical, 8.4 mV at ff). Cause: the offset stage falls slowly and
+   resets fast, so the elements' input stays high 131 ps for a 172 ps high
+   half of P at typical. Open.
 
 Fine step at ff (open)
    Centred at typical (12.96 ps mean step and a 38.9 ps span at code 8 in the
