@@ -67,10 +67,11 @@ Step cells with a pmos half
    With complementary step cells (0.15/0.2 um gates behind minimum switches)
    the trim step was 1.80 ps at typical and 2.05 ps at ff in the slice bench
    at 40 % duty, while the untrimmed step moved by -4 %. With 0.15/0.13 um
-   cells the off state was 58 % of the on state, and 15 cells at code 7.5
+   cells the off state held 58 % of the on state's charge (hand runs of the
+   charge from VDDA to mid-rail at typical), and 15 cells at code 7.5
    exceeded three units, so node 3 had no room for a fixed load. Fix: a single
-   nmos gate of 0.15/0.22 um, off at 42 % of on, which gave 1.75 ps at typical
-   and 1.60 ps at ff in the line probe.
+   nmos gate of 0.15/0.22 um, off at about 43 % of on, which gave 1.75 ps at
+   typical and 1.60 ps at ff in the line probe.
 
 Offset stage at the slow corner (open)
    The input stage is the offset stage, a starved nmos pulling node o down
