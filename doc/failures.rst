@@ -40,7 +40,7 @@ converters, VCTRL held through 1 kOhm at the value that puts P8 one period
 after P0, the fine line on its own supply and the taps loaded by the sampler's
 input devices. The slice bench drives eight slices from converter-like output
 stages at a set duty cycle of P, with VN from a 68 uA diode (the control
-current measured at lock at all three corners). Residuals are read when a
+current at lock was 68 to 72 uA at the three corners in the line probe). Residuals are read when a
 tap's node starts its next edge.
 
 Rising taps pulled up through a pmos switch
