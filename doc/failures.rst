@@ -40,8 +40,8 @@ converters, VCTRL held through 1 kOhm at the value that puts P8 one period
 after P0, the fine line on its own supply and the taps loaded by the sampler's
 input devices. The slice bench drives eight slices from converter-like output
 stages at a set duty cycle of P, with VN from a 68 uA diode (the control
-current at lock was 68 to 72 uA at the three corners in the line probe). Residuals are read when a
-tap's node starts its next edge.
+current at lock was 68 to 72 uA at the three corners in the line probe).
+Residuals are read when a tap's node starts its next edge.
 
 Rising taps pulled up through a pmos switch
    In the line probe at ss, 1.08 V, -40 C (VCTRL 0.585 V, 52 % duty), the
