@@ -27,32 +27,33 @@ VDRVD vdrvd 0 {vddd}
 VCK ck 0 pulse(0 {vdd} 0 20p 20p 188.333p 416.667p)
 XCKB ckv ck vdrv 0 sg13g2_buf_4
 
-* every slice gets the same code, stepped every 1.7 ns from 28 ns, once the loop has settled
-VT0 trim0_s 0 pwl(0 0 29.60n 0 29.70n {vddd} 31.30n {vddd} 31.40n 0 33.00n 0 33.10n {vddd} 34.70n {vddd} 34.80n 0 36.40n 0 36.50n {vddd} 38.10n {vddd} 38.20n 0 39.80n 0 39.90n {vddd} 41.50n {vddd} 41.60n 0 43.20n 0 43.30n {vddd} 44.90n {vddd} 45.00n 0 46.60n 0 46.70n {vddd} 48.30n {vddd} 48.40n 0 50.00n 0 50.10n {vddd} 51.70n {vddd} 51.80n 0 53.40n 0 53.50n {vddd})
-RT0 trim0_s trim0 1k
-VT1 trim1_s 0 pwl(0 0 31.30n 0 31.40n {vddd} 34.70n {vddd} 34.80n 0 38.10n 0 38.20n {vddd} 41.50n {vddd} 41.60n 0 44.90n 0 45.00n {vddd} 48.30n {vddd} 48.40n 0 51.70n 0 51.80n {vddd})
-RT1 trim1_s trim1 1k
-VT2 trim2_s 0 pwl(0 0 34.70n 0 34.80n {vddd} 41.50n {vddd} 41.60n 0 48.30n 0 48.40n {vddd})
-RT2 trim2_s trim2 1k
-VT3 trim3_s 0 pwl(0 0 41.50n 0 41.60n {vddd})
-RT3 trim3_s trim3 1k
+* every slice gets the same span and offset codes, stepped through the windows of the
+* generated schedule once the loop has settled
+.include fine_trims.sp
 
-XTDC ckv vddd trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vctrl vdda 0 tdc_core
+XTDC ckv vddd trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vctrl vdda 0 tdc_core
 XSI t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdda vddd 0 sampler_inputs
 
 * start value of vctrl: the control voltage at which the v-to-i carries the lock current,
 * found for this corner by a dc sweep of a copy of the v-to-i alone into a probe diode;
-* the converter's own vctrl is held at 0.3 v for the sweep through a resistor opened for the transient
+* the converter's own vctrl is held at 0.4 v for the sweep through a resistor opened for the transient
 IPROBE vdrv probe 72u
 XPROBE probe probe 0 0 sg13_lv_nmos w=2u l=0.5u
 XFINDER vfind vnfind vpfind vdrv 0 vcdl_vtoi
 VFIND vfind 0 0
 RHOLD vctrl hold 1e12
-VHOLD hold 0 0.3
+VHOLD hold 0 0.4
 .param vstart=0.5
 .ic v(vctrl)={vstart} v(xtdc.xpfd.ready_l)=0
 
-.tran 10p 56n
+* two identical devices that differ only in a mismatch sample, which runs just the windows
+* that decide the trim's cover
+IMA vdrv ma 10u
+XMA ma ma 0 0 sg13_lv_nmos w=1u l=1u
+IMB vdrv mb 10u
+XMB mb mb 0 0 sg13_lv_nmos w=1u l=1u
+
+.tran 10p 39.75n
 .control
 alter rhold resistance=1
 dc vfind 0.3 0.7 0.01
@@ -62,10 +63,16 @@ alter rhold resistance=1e12
 alterparam vstart=$&vfound
 reset
 echo "vctrl_start = $&vfound"
-save v(xtdc.p0) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
+save v(xtdc.p0) v(xtdc.p8) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) v(ma) v(mb)
+stop when time = 19.75n
 run
+let apart = abs(v(ma)[0] - v(mb)[0]) * 1e3
+echo "mismatch_probe_mv = $&apart"
+if apart < 1e-6
+  resume
+end
 set wr_singlescale
 set wr_vecnames
-wrdata fine.dat v(xtdc.p0) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
+wrdata fine.dat v(xtdc.p0) v(xtdc.p8) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
 .endc
 .end

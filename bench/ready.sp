@@ -29,14 +29,14 @@ XVCDL ckv runb vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vp vbp_line replica
 XREPLICA replica_line vref_line vbp_line ireplica vdda 0 vcdl_replica_amp
 
 * slice buffer inputs in place of the fine line
-XS0 p0 s0 vdda 0 vcdl_input_dummy
-XS1 p1 s1 vdda 0 vcdl_input_dummy
-XS2 p2 s2 vdda 0 vcdl_input_dummy
-XS3 p3 s3 vdda 0 vcdl_input_dummy
-XS4 p4 s4 vdda 0 vcdl_input_dummy
-XS5 p5 s5 vdda 0 vcdl_input_dummy
-XS6 p6 s6 vdda 0 vcdl_input_dummy
-XS7 p7 s7 vdda 0 vcdl_input_dummy
+XS0 p0 vn vdda 0 vcdl_input_dummy
+XS1 p1 vn vdda 0 vcdl_input_dummy
+XS2 p2 vn vdda 0 vcdl_input_dummy
+XS3 p3 vn vdda 0 vcdl_input_dummy
+XS4 p4 vn vdda 0 vcdl_input_dummy
+XS5 p5 vn vdda 0 vcdl_input_dummy
+XS6 p6 vn vdda 0 vcdl_input_dummy
+XS7 p7 vn vdda 0 vcdl_input_dummy
 
 .tran 20p 25n
 .meas tran vctrl_start find v(vctrl) at=5n

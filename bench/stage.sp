@@ -28,24 +28,24 @@ XVS ckv 0 vslow readys ckbs ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 vns vps vbps rep
 XAS reps vrefs vbps irs vdda 0 vcdl_replica_amp
 
 * slice and pfd inputs on the converter outputs
-XLF0 pf0 lf0 vdda 0 vcdl_input_dummy
-XLF1 pf1 lf1 vdda 0 vcdl_input_dummy
-XLF2 pf2 lf2 vdda 0 vcdl_input_dummy
-XLF3 pf3 lf3 vdda 0 vcdl_input_dummy
-XLF4 pf4 lf4 vdda 0 vcdl_input_dummy
-XLF5 pf5 lf5 vdda 0 vcdl_input_dummy
-XLF6 pf6 lf6 vdda 0 vcdl_input_dummy
-XLF7 pf7 lf7 vdda 0 vcdl_input_dummy
-XLF8 pf8 lf8 vdda 0 vcdl_input_dummy
-XLS0 ps0 ls0 vdda 0 vcdl_input_dummy
-XLS1 ps1 ls1 vdda 0 vcdl_input_dummy
-XLS2 ps2 ls2 vdda 0 vcdl_input_dummy
-XLS3 ps3 ls3 vdda 0 vcdl_input_dummy
-XLS4 ps4 ls4 vdda 0 vcdl_input_dummy
-XLS5 ps5 ls5 vdda 0 vcdl_input_dummy
-XLS6 ps6 ls6 vdda 0 vcdl_input_dummy
-XLS7 ps7 ls7 vdda 0 vcdl_input_dummy
-XLS8 ps8 ls8 vdda 0 vcdl_input_dummy
+XLF0 pf0 vnf vdda 0 vcdl_input_dummy
+XLF1 pf1 vnf vdda 0 vcdl_input_dummy
+XLF2 pf2 vnf vdda 0 vcdl_input_dummy
+XLF3 pf3 vnf vdda 0 vcdl_input_dummy
+XLF4 pf4 vnf vdda 0 vcdl_input_dummy
+XLF5 pf5 vnf vdda 0 vcdl_input_dummy
+XLF6 pf6 vnf vdda 0 vcdl_input_dummy
+XLF7 pf7 vnf vdda 0 vcdl_input_dummy
+XLF8 pf8 vnf vdda 0 vcdl_input_dummy
+XLS0 ps0 vns vdda 0 vcdl_input_dummy
+XLS1 ps1 vns vdda 0 vcdl_input_dummy
+XLS2 ps2 vns vdda 0 vcdl_input_dummy
+XLS3 ps3 vns vdda 0 vcdl_input_dummy
+XLS4 ps4 vns vdda 0 vcdl_input_dummy
+XLS5 ps5 vns vdda 0 vcdl_input_dummy
+XLS6 ps6 vns vdda 0 vcdl_input_dummy
+XLS7 ps7 vns vdda 0 vcdl_input_dummy
+XLS8 ps8 vns vdda 0 vcdl_input_dummy
 
 * four stages, phi1 to phi5, stay shorter than one period at both ends
 .tran 2p 8n 5n

@@ -33,17 +33,16 @@ XBUFFER vctrl idle idle ibuffer vdda 0 cp_amp
 XVCDL ckv runb vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vp vbp_line replica_line vref_line iconv vdda 0 vcdl
 XREPLICA replica_line vref_line vbp_line ireplica vdda 0 vcdl_replica_amp
 
-* slice buffer inputs, and the fine line's starving gates on vn and vp
-XS0 p0 s0 vdda 0 vcdl_input_dummy
-XS1 p1 s1 vdda 0 vcdl_input_dummy
-XS2 p2 s2 vdda 0 vcdl_input_dummy
-XS3 p3 s3 vdda 0 vcdl_input_dummy
-XS4 p4 s4 vdda 0 vcdl_input_dummy
-XS5 p5 s5 vdda 0 vcdl_input_dummy
-XS6 p6 s6 vdda 0 vcdl_input_dummy
-XS7 p7 s7 vdda 0 vcdl_input_dummy
-XFN 0 vn 0 0 sg13_lv_nmos w=6.4u l=0.5u ng=2 m=32
-XFP vdda vp vdda vdda sg13_lv_pmos w=12.8u l=0.5u ng=4 m=32
+* slice input stages, and the fine line's element starving gates on vn
+XS0 p0 vn vdda 0 vcdl_input_dummy
+XS1 p1 vn vdda 0 vcdl_input_dummy
+XS2 p2 vn vdda 0 vcdl_input_dummy
+XS3 p3 vn vdda 0 vcdl_input_dummy
+XS4 p4 vn vdda 0 vcdl_input_dummy
+XS5 p5 vn vdda 0 vcdl_input_dummy
+XS6 p6 vn vdda 0 vcdl_input_dummy
+XS7 p7 vn vdda 0 vcdl_input_dummy
+XFN 0 vn 0 0 sg13_lv_nmos w=4.2u l=0.5u ng=2 m=32
 
 * control current: a copy of the v-to-i on vctrl, one gate more as a second channel would add;
 * the meter carries its two branches, twice the control current

@@ -12,7 +12,7 @@ FINE_WINDOWS = ([(UNTRIMMED, UNTRIMMED), (0, UNTRIMMED), (15, UNTRIMMED)]
                 + [(code, UNTRIMMED) for code in range(1, 15) if code != UNTRIMMED]
                 + [(UNTRIMMED, 0), (UNTRIMMED, 7), (UNTRIMMED, 15)])
 SAMPLE_WINDOWS = 3
-FINE_START = 12e-9
+FINE_START = 16e-9
 FINE_DWELL = 1.25e-9
 EDGE = 0.1e-9
 

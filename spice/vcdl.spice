@@ -46,7 +46,7 @@ XD4 P4 d4 VDDA VSS vcdl_pfd_dummy
 XD5 P5 d5 VDDA VSS vcdl_pfd_dummy
 XD6 P6 d6 VDDA VSS vcdl_pfd_dummy
 XD7 P7 d7 VDDA VSS vcdl_pfd_dummy
-XD8 P8 d8 VDDA VSS vcdl_input_dummy
+XD8 P8 VN VDDA VSS vcdl_input_dummy
 
 * v-to-i: one control current, mirrored into separate diodes for the coarse tails and the
 * fine line, so the fine line's switching does not ripple the tails' bias
@@ -226,10 +226,21 @@ XMP Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends vcdl_inverter
 
-* copy of a slice buffer's first inverter
-.subckt vcdl_input_dummy A Y VDDA VSS
-XMP Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* copy of a slice's input stage with its offset bank at code 8 and its buffer, for the slice
+* that p8 does not drive; fine_slice in the fine line holds the real one
+.subckt vcdl_input_dummy A VN VDDA VSS
+XIP o A VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u
+XIN o A no VSS sg13_lv_nmos w=1.2u l=0.13u
+XIS no VN VSS VSS sg13_lv_nmos w=4.2u l=0.5u ng=2
+XCON con o con VSS sg13_lv_nmos w=0.15u l=0.22u m=8
+XSON con VDDA VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=8
+XCOFF coff o coff VSS sg13_lv_nmos w=0.15u l=0.22u m=7
+XSOFF coff VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=7
+XBP b o VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XBN b o VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+Cw_b b VSS 1f
+XEP VDDA b VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u m=4
+XEN VSS b VSS VSS sg13_lv_nmos w=1.2u l=0.13u m=4
 .ends vcdl_input_dummy
 
 * copy of the pfd's input buffer

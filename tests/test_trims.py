@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from guatap.trims import FINE_DWELL, FINE_START, FINE_WINDOWS, main, parse_windows, sources, windows_text
+from guatap.trims import FINE_DWELL, FINE_START, FINE_WINDOWS, SAMPLE_WINDOWS, main, parse_windows, sources, windows_text
 
 ROOT = Path(__file__).parent.parent
 VDDD = 1.2
@@ -51,3 +51,12 @@ def test_bad_windows(text):
 def test_committed_file_is_generated(tmp_path):
     main([str(tmp_path / "fine_trims.sp")])
     assert (tmp_path / "fine_trims.sp").read_text() == (ROOT / "bench" / "fine_trims.sp").read_text()
+
+
+def test_bench_times_follow_the_schedule():
+    # the deck stops a mismatch sample after its windows and a nominal run after all of them
+    deck = (ROOT / "bench" / "fine.sp").read_text()
+    stop = float(re.search(r"stop when time = ([0-9.]+)n", deck)[1]) * 1e-9
+    end = float(re.search(r"^\.tran \S+ ([0-9.]+)n", deck, re.M)[1]) * 1e-9
+    assert stop == pytest.approx(FINE_START + SAMPLE_WINDOWS * FINE_DWELL, abs=1e-12)
+    assert end == pytest.approx(FINE_START + len(FINE_WINDOWS) * FINE_DWELL, abs=1e-12)
