@@ -17,8 +17,8 @@ VC vddc 0 {vdd}
 VCK ck 0 pulse(0 {vdd} 0 20p 20p 188.333p 416.667p)
 XCKB ckv ck vdrv 0 sg13g2_buf_4
 
-* gate open for 6 ns, then closed so that the idle line can be watched
-VRUN run 0 pwl(0 0 6n 0 6.02n {vdd})
+* gate open for 7.5 ns, then closed so that the idle line can be watched
+VRUN run 0 pwl(0 0 7.5n 0 7.52n {vdd})
 RRUN run runb 1k
 
 * bias block and control voltage through a source resistance
@@ -40,9 +40,9 @@ XE3 op3 on3 0 vcdl_end
 XE3C op3 on3 0 vcdl_end
 
 * converters on phases 0 to 2, the one on phase 1 under test
-XC0 op0 on0 p0 iconv vdda 0 vcdl_converter
-XC1 op1 on1 p1 iconv vddc 0 vcdl_converter
-XC2 op2 on2 p2 iconv vdda 0 vcdl_converter
+XC0 op0 on0 p0 iconv runb vdda 0 vcdl_converter
+XC1 op1 on1 p1 iconv runb vddc 0 vcdl_converter
+XC2 op2 on2 p2 iconv runb vdda 0 vcdl_converter
 
 * each converter output carries one slice input and one pfd input buffer
 XL0 p0 l0 vdda 0 vcdl_input_dummy
@@ -61,7 +61,7 @@ XCBP vdda vbp vdda vdda sg13_lv_pmos w=4u l=4u
 XAMP rep vref vbp ireplica vdda 0 vcdl_replica_amp
 
 * trip point of the converter's output stage, from a copy with its input tied to its output
-XTRIP trip trip vdda 0 vcdl_converter_unit
+XTRIP trip trip vdda 0 vcdl_converter_driver
 
 .control
 * numbers carried from one run to the next are kept as variables, because every run starts
@@ -70,13 +70,14 @@ set period = 416.667e-12
 set target = 68e-12
 set count = 8
 
-* settled window of 8 ckv cycles, and the idle window after the gate closes
-set from = 2.5e-9
-set to = 5.833e-9
-set idle_from = 7.5e-9
-set idle_to = 8e-9
+* settled window of 8 ckv cycles, and the idle window after the gate closes; at ss, -40 c near
+* 68 ps a stage the line itself takes about 3.3 ns to reach its own swing
+set from = 4e-9
+set to = 7.333e-9
+set idle_from = 9e-9
+set idle_to = 9.5e-9
 
-save v(op0) v(on0) v(op1) v(on1) v(p1) v(xc1.n) v(trip) v(vdda) i(vc)
+save v(op0) v(on0) v(op1) v(on1) v(p1) v(xc1.a) v(trip) v(vdda) i(vc)
 
 * the first point is the clamp, with vctrl at vdda; the second is found by a bounded search
 set point = 0
@@ -89,9 +90,11 @@ while $point < 2
     let v = $vset/2
     set vnext = $&v
     set step = 0
+    set vbest = 0
+    set ebest = 1
     while $step < 7
       alter vct dc=$vnext
-      tran 2p 5.6n
+      tran 2p 6.6n
       let dphi0 = v(op0) - v(on0)
       let dphi1 = v(op1) - v(on1)
       let c0a = -1
@@ -103,12 +106,18 @@ while $point < 2
       meas tran c0b when dphi0=0 rise=4 td=$from
       meas tran c1b when dphi1=0 rise=1 td=$&c0b
       let stage = ((c1a - c0a) + (c1b - c0b))/2
+      meas tran swing pp dphi1 from=$from to=6.6n
 
-      * a line that has stopped counts as too slow
-      if c0a < 0 or c1a < 0 or c0b < 0 or c1b < 0
+      * a line that has stopped counts as too slow, and so does one whose phases have shrunk under
+      * 0.1 v peak to peak, where a few crossings still give a short stage time
+      if c0a < 0 or c1a < 0 or c0b < 0 or c1b < 0 or swing < 0.1
         let stage = 1e-9
       end
-      set vtried = $vnext
+      let err = abs(stage - $target)
+      if err < $ebest
+        set vbest = $vnext
+        set ebest = $&err
+      end
       if stage > $target
         set vlow = $vnext
         set dlow = $&stage
@@ -122,9 +131,13 @@ while $point < 2
       end
       set step = $&step
 
-      * regula falsi on the inverse delay once the point is bracketed, steps of a tenth before
+      * regula falsi on the inverse delay once the point is bracketed, halving while the slow end
+      * is a stopped line, steps of a tenth before
       if $vlow > 0 and $vhigh > 0
         let v = $vlow + (1/$target - 1/$dlow)*($vhigh - $vlow)/(1/$dhigh - 1/$dlow)
+        if $dlow > 0.5e-9
+          let v = ($vlow + $vhigh)/2
+        end
       else
         if $vlow > 0
           let v = $vlow + $vset/10
@@ -134,11 +147,11 @@ while $point < 2
       end
       set vnext = $&v
     end
-    set vset = $vtried
+    set vset = $vbest
     alter vct dc=$vset
   end
 
-  tran 2p 8n
+  tran 2p 9.5n
   let supply = v(vdda)[length(v(vdda))-1]
   if $point = 0
     set vset = $&supply
@@ -193,8 +206,8 @@ while $point < 2
   end
 
   * output stage input against the stage's own trip point
-  meas tran nmax max v(xc1.n) from=$from to=$to
-  meas tran nmin min v(xc1.n) from=$from to=$to
+  meas tran nmax max v(xc1.a) from=$from to=$to
+  meas tran nmin min v(xc1.a) from=$from to=$to
   meas tran vtrip avg v(trip) from=$from to=$to
   let above_mv = (nmax - vtrip)*1e3
   let below_mv = (vtrip - nmin)*1e3

@@ -34,5 +34,5 @@ XMOP IPUMP pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=8 $ pump current, 40 ua
 XMOS ISERVO pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1 $ servo amplifier tail
 XMOB IBUFFER pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=2 $ idle buffer tail, sets how much it can source or sink
 XMOR IREPLICA pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=2 $ replica amplifier tail, 10 ua, fast enough inside the dll loop
-XMOC ICONV pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=2 $ converter bias, 10 ua, independent of vctrl
+XMOC ICONV pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=8 $ converter bias, 40 ua, independent of vctrl; dense enough that six long tail units serve a converter
 .ends bias

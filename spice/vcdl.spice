@@ -24,18 +24,16 @@ X9 op8 on8 op9 on9 vbn VBP VDDA VSS vcdl_stage
 XE9 op9 on9 VSS vcdl_end
 XE9C op9 on9 VSS vcdl_end
 
-* converters, one per phase
-* the line keeps the ac-coupled converter: vcdl_converter below does not yet hold the working
-* range and is probed on its own bench
-XC0 op0 on0 P0 VN VP VDDA VSS vcdl_converter_ac
-XC1 op1 on1 P1 VN VP VDDA VSS vcdl_converter_ac
-XC2 op2 on2 P2 VN VP VDDA VSS vcdl_converter_ac
-XC3 op3 on3 P3 VN VP VDDA VSS vcdl_converter_ac
-XC4 op4 on4 P4 VN VP VDDA VSS vcdl_converter_ac
-XC5 op5 on5 P5 VN VP VDDA VSS vcdl_converter_ac
-XC6 op6 on6 P6 VN VP VDDA VSS vcdl_converter_ac
-XC7 op7 on7 P7 VN VP VDDA VSS vcdl_converter_ac
-XC8 op8 on8 P8 VN VP VDDA VSS vcdl_converter_ac
+* converters, one per phase, on the reference current and held with p low while the gate is closed
+XC0 op0 on0 P0 ICONV RUNB VDDA VSS vcdl_converter
+XC1 op1 on1 P1 ICONV RUNB VDDA VSS vcdl_converter
+XC2 op2 on2 P2 ICONV RUNB VDDA VSS vcdl_converter
+XC3 op3 on3 P3 ICONV RUNB VDDA VSS vcdl_converter
+XC4 op4 on4 P4 ICONV RUNB VDDA VSS vcdl_converter
+XC5 op5 on5 P5 ICONV RUNB VDDA VSS vcdl_converter
+XC6 op6 on6 P6 ICONV RUNB VDDA VSS vcdl_converter
+XC7 op7 on7 P7 ICONV RUNB VDDA VSS vcdl_converter
+XC8 op8 on8 P8 ICONV RUNB VDDA VSS vcdl_converter
 
 * every converter output carries one slice input and one pfd input buffer: p1 to p7 drive a
 * slice and a pfd dummy, p8 a slice dummy and the pfd, p0 a slice and the pfd
@@ -61,6 +59,7 @@ XCP VDDA VP VDDA VDDA sg13_lv_pmos w=5u l=5u
 
 * converter bias from the reference, not from vctrl
 XMCB ICONV ICONV VSS VSS sg13_lv_nmos w=2u l=0.5u  $ diode for the converters' own bias
+XMCP VDDA readyb ICONV VSS sg13_lv_nmos w=1u l=0.13u  $ lifts the tails' gates while ready is low; from iconv alone their 2 pf takes about 40 ns
 
 * replica half-stage and its swing reference at vdda/2; the amplifier closing the loop on vbp sits outside
 XREP REP VREF vbn VBP VDDA VSS vcdl_replica
@@ -138,74 +137,22 @@ XMP VSS P VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XMN VSS N VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 .ends vcdl_end
 
-* differential to cmos, true ckv at p: a resistor-loaded pair, ac-coupled into two push-pull
-* comparators biased at a fixed current, so each trips about its own input's mean at every corner
-.subckt vcdl_converter_ac INP INN P VBN VPB VDDA VSS
-
-* input pair
-XM1 pre1 INP tail VSS sg13_lv_nmos w=1.5u l=0.13u  $ 0.2 um2, the most a phase node can take
-XM2 pre2 INN tail VSS sg13_lv_nmos w=1.5u l=0.13u
-XMT tail VBN VSS VSS sg13_lv_nmos w=2u l=0.5u
-XR1 VDDA pre1 VSS rppd w=0.5u l=19u b=0  $ about 9.5 kohm, 0.4 v swing at every corner
-XR2 VDDA pre2 VSS rppd w=0.5u l=19u b=0
-
-* comparator nmos bias, same length as the comparator nmos
-XBP bias_n VPB VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u  $ i/8
-XBN bias_n bias_n VSS VSS sg13_lv_nmos w=0.22u l=0.26u
-
-* ac coupling, pseudo-resistors of 100 kohm and more to the bias
-XCN1 pre1 gate_n1 cap_cmim w=1.8u l=1.8u  $ about 5 ff, several times the gate
-XCP1 pre1 gate_p1 cap_cmim w=1.8u l=1.8u
-XRN1 bias_n VSS gate_n1 VDDA sg13_lv_pmos w=0.15u l=1u
-XRM1 bias_n VDDA gate_n1 VSS sg13_lv_nmos w=0.15u l=2u  $ cancels the rectification of xrn1 at ff
-XRP1 VPB VDDA gate_p1 VSS sg13_lv_nmos w=0.15u l=3u
-XCN2 pre2 gate_n2 cap_cmim w=1.8u l=1.8u
-XCP2 pre2 gate_p2 cap_cmim w=1.8u l=1.8u
-XRN2 bias_n VSS gate_n2 VDDA sg13_lv_pmos w=0.15u l=1u
-XRM2 bias_n VDDA gate_n2 VSS sg13_lv_nmos w=0.15u l=2u
-XRP2 VPB VDDA gate_p2 VSS sg13_lv_nmos w=0.15u l=3u
-
-* push-pull comparators
-XN1 cmp1 gate_n1 VSS VSS sg13_lv_nmos w=0.22u l=0.26u
-XP1 cmp1 gate_p1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.26u  $ near balance with xn1 at ss
-XN2 cmp2 gate_n2 VSS VSS sg13_lv_nmos w=0.22u l=0.26u
-XP2 cmp2 gate_p2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.26u
-
-* outputs
-* both sides drive p in parallel, so an n to p imbalance of the comparators moves the two
-* sides' edges in opposite directions and the duty errors cancel
-XA1P cmp1_b cmp1 VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
-XA1N cmp1_b cmp1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XO1P P cmp1_b VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XO1N P cmp1_b VSS VSS sg13_lv_nmos w=0.25u l=0.13u
-XA2P cmp2_b cmp2 VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
-XA2N cmp2_b cmp2 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XB2P cmp2_bb cmp2_b VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
-XB2N cmp2_bb cmp2_b VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XO2P P cmp2_bb VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XO2N P cmp2_bb VSS VSS sg13_lv_nmos w=0.25u l=0.13u
-.ends vcdl_converter_ac
-
-* differential to cmos, dc-coupled, true ckv at p: a pair on a low common source into a pmos
-* mirror, whose output is held about the trip point of the output stage by one unit of it
-.subckt vcdl_converter INP INN P IB VDDA VSS
-XM1 n INP tail VSS sg13_lv_nmos w=0.4u l=0.5u  $ 0.2 um2 as a stage input, long so the common source sits near 0.2 v at slow
-XM2 m INN tail VSS sg13_lv_nmos w=0.5u l=0.5u  $ wider on purpose, so p rests low when the idle line's differential has decayed
-XT tail IB VSS VSS sg13_lv_nmos w=2u l=0.5u m=4  $ four times iconv
-XPD m m VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XPM n m VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-
-* trip reference and output stage, built from one unit so that both trip at the same point
-XR n n VDDA VSS vcdl_converter_unit
-XO1 n P VDDA VSS vcdl_converter_unit
-XO2 n P VDDA VSS vcdl_converter_unit
-XO3 n P VDDA VSS vcdl_converter_unit
+* differential to cmos, dc-coupled, true ckv at p: the on side of the pair feeds a pmos mirror whose
+* output meets the op side on a, so a crosses at the phases' crossing; one inverter drives p
+.subckt vcdl_converter INP INN P ICONV RUNB VDDA VSS
+XM1 a INP s VSS sg13_lv_nmos w=1.5u l=0.13u ng=2  $ 0.2 um2 as a stage input, two fingers halve the drain on a
+XM2 d INN s VSS sg13_lv_nmos w=1.5u l=0.13u ng=2
+XMR d RUNB s VSS sg13_lv_nmos w=0.5u l=0.13u  $ takes the tail while the line is idle, so p rests low
+XT s ICONV VSS VSS sg13_lv_nmos w=2u l=2u m=6  $ four times the iconv diode's length, so the tail spreads far less over the corners than iconv
+XPD d d VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ small, so the mirror pole stays well above the edge rate
+XPM a d VDDA VDDA sg13_lv_pmos w=1.15u l=0.13u  $ 1.15:1 shortens the falling delay at ss, at the cost of a little duty at ff
+XO a P VDDA VSS vcdl_converter_driver
 .ends vcdl_converter
 
-.subckt vcdl_converter_unit A Y VDDA VSS
-XMP Y A VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-.ends vcdl_converter_unit
+.subckt vcdl_converter_driver A Y VDDA VSS
+XMP Y A VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ strong pull-up for the rising p, whose delay is the one bounded
+XMN Y A VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+.ends vcdl_converter_driver
 
 * symmetric ota, output rises with inp
 .subckt vcdl_replica_amp INP INN OUT IREF VDDA VSS
