@@ -122,7 +122,7 @@ Set-once cell held through a restart
    armed on the first edges of a line that had not settled. Fix: a weak
    keeper and a 1 um clearing device.
 
-Converters resting at mid-rail (open)
+Converters resting at mid-rail
    With the line idle (gate closed) every converter's output sits at 0.61 V
    (typical), 0.62 V (slow) and 0.73 V (fast) in hand runs of the line alone:
    the AC-coupled comparators rest at their own trip point, so P0 to P8
@@ -139,8 +139,9 @@ Converters resting at mid-rail (open)
    convert bench). The skew was taken out again;
    the start logic now waits for the line to run evenly before it counts
    edges (next entry), so the start no longer depends on the first edges.
-   The mid-rail rest and its crowbar current in the PFD and slice buffers
-   while the line is idle are open.
+   Fix: the DC-coupled converter of the current-mode line (below) gives its
+   tail to a device on RUNB while the gate is closed, and P then rests under
+   1 mV at every corner in the converter bench.
 
 First edges through an idle line
    In the same hand runs (with the skewed converters of the entry above), the
@@ -218,7 +219,11 @@ DC-coupled converter tried against the slow stop (open)
    quarter-current tails, gave 34 to 66 % and lost P8 at slow; a pull-up
    resistor on the mirror node stopped the converters at the lock current, at
    every corner with 10 kOhm and at slow with 40 kOhm. The idle oscillation
-   and the stall at slow are open, so the AC-coupled converters stay in.
+   no longer reaches P8, because the converter of the current-mode line holds
+   P low while the gate is closed. The stall at slow is still there with that
+   converter (start-up bench at slow, signoff sim): P0 and P8 run evenly with
+   P8 247 ps after P0, and VCTRL falls from 1.08 V to 1.00 V and stays there.
+   The cause is not found. Open.
 
 Pump at slow: UP current held by its switch (open)
    In runs of the PFD and pump with equal inputs at ss, 1.08 V, -40 C and
@@ -311,7 +316,7 @@ V-to-I current at the lock
    the V-to-I), so at ff the lock sits 40 mV above the bottom of the VCTRL
    window and at ss 100 mV below its top, not near mid-window. Open.
 
-Differential to CMOS converter at the slow corner (open)
+Differential to CMOS converter at the slow corner
    Every converter tried switches at typical and fast, and none switched
    cleanly at ss, 1.08 V, with a phase of 0.3 to 0.4 V swing near VDDA
    (single-converter runs with ideal drive). At -40 C both device types need
@@ -336,7 +341,10 @@ Differential to CMOS converter at the slow corner (open)
       inverters: the self-bias settles over several nanoseconds and the
       inverters have too little gain at 2.4 GHz at ss.
 
-DC-coupled converter on the reference current (open)
+   Fix: the pair drives a PMOS mirror, so its output node swings from about
+   0.1 V to VDDA and one inverter behind it has full drive (next entry).
+
+DC-coupled converter on the reference current
    The converter was redesigned as a DC-coupled stage biased from ICONV, with
    one output stage on P whose input swings about the trip point of a replica
    of that stage. Each attempt was run in the converter bench (or in hand
@@ -394,16 +402,86 @@ DC-coupled converter on the reference current (open)
    at 68 ps a stage even at typical. With attempt 3 in all nine places the
    start-up bench at typical did not lock (signoff sim: 2.45 periods, 603 ps
    of phase error), and the line, V-to-I and replica drew 1.87 mA at
-   VCTRL 0.478 V (hand run at typical). Attempt 3 stays in vcdl.spice as
-   vcdl_converter, with the INN device widened to 0.5 um so that P rests
-   low (below), and is run by the converter bench only; the line keeps the
-   AC-coupled converter. In the converter bench at slow it passed no edge
-   at the clamp (P crossed half the supply 193 ps after the rising crossing
-   and 152 ps after the falling one, but reached neither 20 % nor 80 % of
-   the supply, at 28 uA), and the line itself stopped short of 68 ps a
-   stage (below). Open.
+   VCTRL 0.478 V (hand run at typical).
 
-Stage swing at slow below the lock current (open)
+   Four more topologies were tried in hand runs of the same front of the
+   line, at ss, 1.08 V, -40 C with VCTRL at 0.60 V unless stated. Currents
+   are those of one converter.
+
+   5. Split-gate output stage. With the output NMOS on a pre-amplifier of
+      6 times ICONV and 20 kOhm loads and the output PMOS on a follower of
+      the opposite phase, P rose 106 ps and fell 130 ps after the crossings
+      at 53 % duty, passed 4 of 8 edges at 67 ps a stage and drew 77 to
+      82 uA. At typical P did not fall below 0.25 V. A follower at slow
+      sits 0.65 to 0.7 V below its gate, so it never turns the PMOS off,
+      and the pre-amplifier's node needs about 100 ps. Without the
+      pre-amplifier (output NMOS on the opposite phase, output PMOS on a
+      follower of that phase pulled down by an NMOS on the other one) every
+      edge passed at slow (62 and 42 ps, 43 %) and 6 of 8 at 67 ps a stage,
+      but only 1 of 8 at 68 ps a stage at typical and none at fast, with
+      109 to 122 uA at typical. Its switching point is a ratio of an NMOS
+      to a PMOS on one phase, and no ratio holds over the corners, while the
+      phases' low level of 0.75 to 0.9 V at typical and fast keeps the NMOS
+      on.
+   6. Cross-coupled pair pulled down by the phases. With the phases on NMOS
+      devices whose common source is held by a tail, two dump devices and
+      0.2 pF, the pair stayed latched at every ratio tried (0.5 to 1 um of
+      pull-down against 0.2 to 0.8 um of PMOS), because at slow a pull-down
+      with 0.8 V of gate drive and a fully-on PMOS carry about the same
+      current per micron. Behind a pre-amplifier with PMOS current-source
+      loads, with P as one node of the pair, P passed 1 of 8 edges (224 and
+      124 ps, 22 %).
+   7. Two detectors and a latch on P. Each phase drove a split-gate detector
+      (NMOS on the phase, PMOS on a follower of it). P was pulled up by a
+      PMOS on the op detector and pulled down into the on detector through
+      an NMOS with its gate at VDDA, so both edges of P come one stage after
+      a detector. P passed 7 of 8 edges (79 and 131 ps, 61 %), none at
+      67 ps a stage, and drew 142 uA at typical, where both detectors leak.
+   8. Current comparator. The on side of the pair was dumped to VDDA and the
+      op side loaded by a PMOS current source of half the tail, so that its
+      node crosses at the phases' crossing, with one inverter to P. Every
+      edge passed at typical and fast (81 to 126 ps, 47 to 54 %, 93 uA at
+      typical), but at slow P passed 3 of 8 edges (147 and 180 ps), because
+      the node slews at about 5 mV/ps.
+
+   Fix: the on side of the pair feeds a PMOS mirror (1 um diode, 1.15 um
+   output) that meets the op side on one node, and one inverter (1 um PMOS,
+   0.4 um NMOS) drives P. Against attempt 8 the mirror doubles the current
+   that charges the node, which swings from about 0.1 V to VDDA. The pair
+   is 1.5/0.13 um in two fingers. The tail is six 2/2 um devices on the
+   ICONV diode (2/0.5 um). Their current spreads far less over the corners
+   than ICONV does, and ICONV is raised to 40 uA at typical so that six
+   units suffice. A device on RUNB takes the tail while the gate is closed,
+   so P rests low. Converter bench (signoff sim, settled window 4 to
+   7.3 ns):
+
+   ========  ======  ========  ======  ======  ======  =====  =======
+   Corner    VCTRL   Stage     Edges   Rise    Fall    Duty   Current
+   ========  ======  ========  ======  ======  ======  =====  =======
+   slow      1.08 V  28.6 ps   8 of 8  106 ps  130 ps  54 %   71 uA
+   slow      0.510   68.1      8 of 8  132     155     50     72
+   typical   1.2     22.3      8 of 8  83      86      51     96
+   typical   0.365   68.2      8 of 8  115     130     52     104
+   fast      1.32    17.6      8 of 8  70      64      49     128
+   fast      0.198   64.9      0 of 8  --      --      --     145
+   ========  ======  ========  ======  ======  ======  =====  =======
+
+   P rested under 1 mV after the gate closed at every point. At ff, 85 C
+   the line does not reach 68 ps a stage with a working swing (Stage swing
+   below the lock current, next entry), and the search stopped where the phases
+   swing 0.06 V. In hand runs there the converter passed every edge down to
+   VCTRL 0.22 V (64.1 ps a stage, phases 1.11 to 1.20 V, 100 and 126 ps,
+   56 %) and lost them at 0.21 V.
+
+   The converter draws 96 to 104 uA at typical against the plan's 60 uA.
+   At slow its tail needs about 60 uA to keep the rising P near 130 ps at
+   68 ps a stage (with about 40 uA it took 142 ps at the lock point), and the
+   reference's spread over the corners makes that about 100 uA at typical
+   even with the long tail devices. With these converters in all nine
+   places the power bench read 7.34 mW at typical, against 7.55 mW with the
+   AC-coupled converters.
+
+Stage swing below the lock current (open)
    In hand runs of the front of the line at ss, 1.08 V, -40 C, VCTRL at
    0.50 V put VBP at 0.60 V, which turns the PMOS loads off, and the phase
    swung only 0.71 to 0.97 V; at 0.45 V the replica amplifier drove VBP to
@@ -413,17 +491,37 @@ Stage swing at slow below the lock current (open)
    stopped at 63 ps (VCTRL 0.350 V) after its seven runs. Loads and replica
    of 18 kOhm raised the swing at 0.50 V to 0.30 V, but at 0.45 V VBP still
    went to VDDA; that change had no run at typical or fast and was not kept.
+   With the DC-coupled converters the converter bench reaches 68.1 ps at
+   slow (VCTRL 0.510 V), where the phases swing 0.74 to 0.94 V once the
+   line has run for about 3.3 ns. At ff, 85 C the stage time stays at 62
+   to 65 ps while VCTRL falls from 0.26 to 0.19 V and the phase swing
+   shrinks from 0.16 to 0.05 V, so the line stops before it reaches 68 ps a
+   stage (hand runs of the front of the line and converter bench).
 
 Idle line differential decays along the line
    With the gate closed, the DC differential of each stage's output is its
    input's times the stage's DC gain, which the split tail keeps below one.
    In hand runs of the front of the line at typical, converters with a
    symmetric pair on phases 1 and 2 rested with P at 0.10 and 0.25 V, their
-   output nodes within 40 mV of the trip. The converter's pair is therefore skewed (0.5
-   um on the INN side against 0.4 um) so that with no input it rests with
-   P low: P then rested at 99 mV after the line ran and the gate closed
-   (bench, typical). The skew is common to every converter, so it moves
-   all phases by the same time.
+   output nodes within 40 mV of the trip. Fix: a device on RUNB takes each
+   converter's tail while the gate is closed, so P rests low whatever
+   differential is left (under 1 mV at every corner in the converter bench).
+
+Converters starved at the start
+   With the DC-coupled converters in all nine places and ICONV at 10 uA,
+   the start-up bench at typical (signoff sim) held VCTRL at the clamp and
+   read 2.45 periods, and P0 and P8 gave no edge from 40 to 81 ns. With
+   ICONV at 40 uA the loop locked at VCTRL 0.479 V but the script read 3.0
+   periods, because P0 passed three edges more than P8 after the gate
+   opened. Cause: the converter tails load ICONV with about 2 pF of gate,
+   which its own current charges in about 40 ns after the bias starts, and
+   the gate opened with ICONV at 0.32 V (hand rerun of the typical deck).
+   Fix: an NMOS from VDDA with its gate on the inverse of READY lifts ICONV
+   until READY rises, and the diode brings it down within a few ns. The
+   start-up bench then read 1.00 periods, 0.09 ps of phase error and a lock
+   after 520 cycles at typical, and 0.995 periods, 2.06 ps and 245 cycles
+   at fast. It still counts two starts at typical (Start logic released
+   twice during the ramp).
 
 Charge pump, amplifier and bias
 -------------------------------
@@ -536,6 +634,16 @@ Start finder's operating point at fast (open)
    0.5 V. Held at 0.4 V it also converged at typical and slow in the same
    hand runs. The bench still holds 0.3 V, because a 0.4 V hold has had no
    sign-off run. Not fixed.
+
+Converter bench search on a stopped line
+   At ff, 85 C the bounded search for 68 ps a stage ended on a line whose
+   phases had shrunk to 40 mV, which still gave a stage time of 66 ps, and
+   with a stopped line as the slow end of the bracket the regula falsi crept
+   towards it. At ss, -40 C near 68 ps a stage the line needs about 3.3 ns
+   to reach its own swing, so the window from 2.5 ns counted its first
+   cycles as lost edges. Fix: a phase swing under 0.1 V peak to peak counts
+   as a stopped line, the bracket is halved while its slow end is one, the
+   closest point tried is kept, and the settled window starts at 4 ns.
 
 Measurement scripts
 -------------------
