@@ -473,6 +473,14 @@ DC-coupled converter on the reference current
    VCTRL 0.22 V (64.1 ps a stage, phases 1.11 to 1.20 V, 100 and 126 ps,
    56 %) and lost them at 0.21 V.
 
+   With mismatch (six samples at slow in the converter bench) the rising
+   delay at the clamp was 104 to 111 ps (sigma 2.3 ps) and the duty 52 to
+   57 %. At 68 ps a stage three samples passed every edge at VCTRL 0.51 to
+   0.53 V with 131 to 136 ps and 41 to 44 % duty, so the duty margin there
+   is small. In the other three the search ended at 0.432 V, where the
+   phases swing less than 0.2 V peak to peak, and P passed no edge. Open
+   for the duty margin at slow.
+
    The converter draws 96 to 104 uA at typical against the plan's 60 uA.
    At slow its tail needs about 60 uA to keep the rising P near 130 ps at
    68 ps a stage (with about 40 uA it took 142 ps at the lock point), and the
