@@ -515,6 +515,15 @@ Idle line differential decays along the line
    converter's tail while the gate is closed, so P rests low whatever
    differential is left (under 1 mV at every corner in the converter bench).
 
+Interval spread with the DC-coupled converters (open)
+   In a 14 ns hand run of the whole line with its real loads at typical and
+   VCTRL 0.478 V (netlist of the skew bench), the eight intervals from P0 to
+   P8 spread 1.4 ps (51.1 to 52.5 ps) with the DC-coupled converters, the
+   first four about 1 ps longer than the last four, against 0.4 ps with the
+   AC-coupled converters. The duty cycle of P0 to P8 stayed within 51.4 to
+   52.2 %. The skew bench's own search did not settle at the lock point in
+   either version, so its row was not measured. The cause is not found.
+
 Converters starved at the start
    With the DC-coupled converters in all nine places and ICONV at 10 uA,
    the start-up bench at typical (signoff sim) held VCTRL at the clamp and
