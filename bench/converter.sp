@@ -45,11 +45,11 @@ XC1 op1 on1 p1 iconv runb vddc 0 vcdl_converter
 XC2 op2 on2 p2 iconv runb vdda 0 vcdl_converter
 
 * each converter output carries one slice input and one pfd input buffer
-XL0 p0 l0 vdda 0 vcdl_input_dummy
+XL0 p0 vbn vdda 0 vcdl_input_dummy
 XF0 f0 p0 vdda 0 pfd_inv_in
-XL1 p1 l1 vdda 0 vcdl_input_dummy
+XL1 p1 vbn vdda 0 vcdl_input_dummy
 XF1 f1 p1 vdda 0 pfd_inv_in
-XL2 p2 l2 vdda 0 vcdl_input_dummy
+XL2 p2 vbn vdda 0 vcdl_input_dummy
 XF2 f2 p2 vdda 0 pfd_inv_in
 
 * tail and converter bias, replica and its amplifier as in vcdl

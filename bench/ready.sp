@@ -25,7 +25,7 @@ XPFD p0 p8 ckb ready runb up upb dn dnb vdda 0 pfd
 XCP up upb dn dnb ready vctrl ipump vbp replica idle vdda 0 cp
 XSERVO replica vctrl vbp iservo vdda 0 cp_amp
 XBUFFER vctrl idle idle ibuffer vdda 0 cp_amp
-XVCDL ckv runb vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vp vbp_line replica_line vref_line iconv vdda 0 vcdl
+XVCDL ckv runb vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vbp_line replica_line vref_line iconv vdda 0 vcdl
 XREPLICA replica_line vref_line vbp_line ireplica vdda 0 vcdl_replica_amp
 
 * slice buffer inputs in place of the fine line

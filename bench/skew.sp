@@ -27,7 +27,7 @@ RSET vset vctrl 1k
 
 * the line with its bias and replica, gate open
 XBIAS vddd ready ipump iservo ibuffer ireplica iconv vdda 0 bias
-XVCDL ckv 0 vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vp vbp replica vref iconv vdda 0 vcdl
+XVCDL ckv 0 vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vbp replica vref iconv vdda 0 vcdl
 XREPLICA replica vref vbp ireplica vdda 0 vcdl_replica_amp
 
 * real loads: the fine line with the sampler inputs on its taps, the pfd input buffers on p0 and p8

@@ -39,7 +39,7 @@ VINJB inject_b 0 dc 0 ac 1
 
 * replica bias loop opened at the amplifier's replica input, line held still at mid window
 XBR vdda ready_r ipump_r iservo_r ibuffer_r ireplica_r iconv_r vdda 0 bias
-XLINE 0 0 mid vdda ckb_r r0 r1 r2 r3 r4 r5 r6 r7 r8 vn_r vp_r vbp_r replica_r vref_r iconv_r vdda 0 vcdl
+XLINE 0 0 mid vdda ckb_r r0 r1 r2 r3 r4 r5 r6 r7 r8 vn_r vbp_r replica_r vref_r iconv_r vdda 0 vcdl
 XREPLICA replica_in vref_r vbp_r ireplica_r vdda 0 vcdl_replica_amp
 LREPLICA replica_r replica_in 1g
 CREPLICA replica_in inject_r 1

@@ -21,10 +21,10 @@ RSLOW cslow vslow 1k
 
 * two lines, each with its own bias and replica amplifier; the start gate is open from the beginning
 XBF vddd readyf ipf isf ibf irf icf vdda 0 bias
-XVF ckv 0 vfast readyf ckbf pf0 pf1 pf2 pf3 pf4 pf5 pf6 pf7 pf8 vnf vpf vbpf repf vreff icf vdda 0 vcdl
+XVF ckv 0 vfast readyf ckbf pf0 pf1 pf2 pf3 pf4 pf5 pf6 pf7 pf8 vnf vbpf repf vreff icf vdda 0 vcdl
 XAF repf vreff vbpf irf vdda 0 vcdl_replica_amp
 XBS vddd readys ips iss ibs irs ics vdda 0 bias
-XVS ckv 0 vslow readys ckbs ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 vns vps vbps reps vrefs ics vdda 0 vcdl
+XVS ckv 0 vslow readys ckbs ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 vns vbps reps vrefs ics vdda 0 vcdl
 XAS reps vrefs vbps irs vdda 0 vcdl_replica_amp
 
 * slice and pfd inputs on the converter outputs

@@ -24,13 +24,13 @@ VDRVD vdrvd 0 {vddd}
 VCK ck 0 pulse(0 {vdd} 0 20p 20p 188.333p 416.667p)
 XCKB ckv ck vdrv 0 sg13g2_buf_4
 
-* the coarse loop alone: the fine line and the sampler only load p0 to p7 and vn, vp here
+* the coarse loop alone: the fine line and the sampler only load p0 to p7 and vn here
 XBIAS vddd ready ipump iservo ibuffer ireplica iconv vdda 0 bias
 XPFD p0 p8 ckb ready runb up upb dn dnb vdda 0 pfd
 XCP up upb dn dnb ready vctrl ipump vbp replica idle vdda 0 cp
 XSERVO replica vctrl vbp iservo vdda 0 cp_amp
 XBUFFER vctrl idle idle ibuffer vdda 0 cp_amp
-XVCDL ckv runb vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vp vbp_line replica_line vref_line iconv vdda 0 vcdl
+XVCDL ckv runb vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vbp_line replica_line vref_line iconv vdda 0 vcdl
 XREPLICA replica_line vref_line vbp_line ireplica vdda 0 vcdl_replica_amp
 
 * slice input stages, and the fine line's element starving gates on vn

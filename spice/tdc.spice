@@ -17,7 +17,7 @@ XSERVO replica VCTRL vbp iservo VDDA VSS cp_amp
 XBUFFER VCTRL idle idle ibuffer VDDA VSS cp_amp
 
 * delay lines
-XVCDL CKV RUNB VCTRL READY CKB P0 P1 P2 P3 P4 P5 P6 P7 P8 VN VP vbp_line replica_line vref_line iconv VDDA VSS vcdl
+XVCDL CKV RUNB VCTRL READY CKB P0 P1 P2 P3 P4 P5 P6 P7 P8 VN vbp_line replica_line vref_line iconv VDDA VSS vcdl
 XREPLICA replica_line vref_line vbp_line ireplica VDDA VSS vcdl_replica_amp
 XFINE P0 P1 P2 P3 P4 P5 P6 P7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4 OFFSET5 OFFSET6 OFFSET7 OFFSET8 OFFSET9 OFFSET10 OFFSET11 OFFSET12 OFFSET13 OFFSET14 OFFSET15 OFFSET16 OFFSET17 OFFSET18 OFFSET19 OFFSET20 OFFSET21 OFFSET22 OFFSET23 OFFSET24 OFFSET25 OFFSET26 OFFSET27 OFFSET28 OFFSET29 OFFSET30 OFFSET31 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VN VDDA VSS fine_line
 .ends tdc_core

@@ -1,6 +1,6 @@
 * voltage-controlled delay line of the dll: current-mode stages, one converter per phase
 
-.subckt vcdl CKV RUNB VCTRL READY CKB P0 P1 P2 P3 P4 P5 P6 P7 P8 VN VP VBP REP VREF ICONV VDDA VSS
+.subckt vcdl CKV RUNB VCTRL READY CKB P0 P1 P2 P3 P4 P5 P6 P7 P8 VN VBP REP VREF ICONV VDDA VSS
 
 * ckv buffer, gate and single-ended to differential
 XIN CKV RUNB CKB ckp ckn VDDA VSS vcdl_input
@@ -52,10 +52,7 @@ XVI VCTRL vbn vpi VDDA VSS vcdl_vtoi
 XCB VSS vbn VSS VSS sg13_lv_nmos w=5u l=5u  $ about 0.3 pf, the tails' own decoupling
 XMPF VN vpi VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ 1:1 into the fine line's vn diode
 XMNF VN VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ as the tails' diode
-XMFT VP VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ copy into the vp diode
-XMFD VP VP VDDA VDDA sg13_lv_pmos w=4u l=0.5u  $ vp diode, the fine line's pmos reference
-XCN VSS VN VSS VSS sg13_lv_nmos w=5u l=5u  $ about 0.3 pf each, holds vn and vp against the fine line's kicks
-XCP VDDA VP VDDA VDDA sg13_lv_pmos w=5u l=5u
+XCN VSS VN VSS VSS sg13_lv_nmos w=5u l=5u  $ about 0.3 pf, holds vn against the fine line's kicks
 
 * converter bias from the reference, not from vctrl
 XMCB ICONV ICONV VSS VSS sg13_lv_nmos w=2u l=0.5u  $ diode for the converters' own bias
