@@ -21,7 +21,7 @@ XRDB ready rd0 vdrv 0 sg13g2_buf_1
 * bias for the pump currents; its own ready output is not used here
 XBIAS vdda ready_bias ipump iservo ibuffer ireplica iconv vdda 0 bias
 
-XPFD p0 p8 ckb ready runb up upb dn dnb vdda 0 pfd
+XPFD p0 p1 p8 ckb ready runb up upb dn dnb vdda 0 pfd
 XCP up upb dn dnb ready vctrl ipump vbp replica idle vdda 0 cp
 XSERVO replica vctrl vbp iservo vdda 0 cp_amp
 XBUFFER vctrl idle idle ibuffer vdda 0 cp_amp

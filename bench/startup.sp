@@ -26,7 +26,7 @@ XCKB ckv ck vdrv 0 sg13g2_buf_4
 
 * the coarse loop alone: the fine line and the sampler only load p0 to p7 and vn, vp here
 XBIAS vddd ready ipump iservo ibuffer ireplica iconv vdda 0 bias
-XPFD p0 p8 ckb ready runb up upb dn dnb vdda 0 pfd
+XPFD p0 p1 p8 ckb ready runb up upb dn dnb vdda 0 pfd
 XCP up upb dn dnb ready vctrl ipump vbp replica idle vdda 0 cp
 XSERVO replica vctrl vbp iservo vdda 0 cp_amp
 XBUFFER vctrl idle idle ibuffer vdda 0 cp_amp

@@ -90,9 +90,9 @@ READY latched during the ramp
    not parked, followed VDDA through its decap, and the line ran with its
    loads off for 40 ns. The converters saw 0.6 V per side, the start logic
    counted edges of P8 before any of P0, and the typical start-up run of the
-   current-mode line never locked (the line settled at half a period). Fix for
-   now: the keeper is removed again, so READY dips once as in the first cut.
-   A detector that stays low until the core carries current is open.
+   current-mode line never locked (the line settled at half a period). The
+   keeper was removed again, and READY dipped once as in the first cut. The
+   fix is in "READY dip during the ramp" under the bias.
 
 No lock from a cold start: a PFD blind to the start's phase error
    With the current-mode line the start-up run at typical (sign-off bench,
@@ -164,14 +164,66 @@ Arming too slow at the slow corner
    its load path. Arm then rises 110 ps after the PFD's P0 clock at slow,
    against 263 ps to the P8 edge.
 
-UP and DN widths with the new PFD (open)
+UP and DN widths with the new PFD
    With equal inputs the UP window came out wider than the DN window. In
    PFD and pump runs with ideal bias currents (VCTRL at 0.48, 0.6 and
    0.37 V) a 2.4/2.05 um DN driver leaves -0.2 ps of net UP charge per
    pulse at typical and +0.6 ps at fast, but +32.5 ps at slow, where both pulses
    overlap for about 190 ps and the pump's UP and DN currents differ. The
-   UP path passes two inverters more than the DN path, so no single driver
-   size balances all corners. Open.
+   UP path passed two inverters more than the DN path, so no single driver
+   size balanced all corners. The fix is in "Static error of the PFD and
+   pump over the corners" below.
+
+Static error of the PFD and pump over the corners
+   Hand runs of the PFD, pump, amplifiers and bias block, with P0, P1 and P8
+   from pulse sources through kit buffers, VCTRL held at 0.595 V (ss,
+   1.08 V, -40 C), 0.48 V (tt) and 0.37 V (ff, 1.32 V, 85 C) and the
+   charge into VCTRL taken per pulse at P8 - P0 = T and T + 20 ps, gave
+   the line error at which the net charge is zero. The PFD of commit
+   67ebec3 gave -28.5, -1.6 and -5.4 ps (negative: the line settles short).
+   The attempts were:
+
+   1. A transmission gate in the UP path to match the DN path's extra
+      inverter: -93 ps at slow, because the gate passes a rising edge
+      61 ps late and a falling one 38 ps late there.
+   2. One strong first inverter on each flip-flop output (XUI, XDI), and
+      the extra DN inverter after it, all output inverters equal: -6.8,
+      +2.8 and +3.0 ps. The 50 % windows of UPB and DN then differed by
+      +7.4, -1.6 and -1.9 ps, and the net charge followed that difference.
+      Cause at slow: node a of each flip-flop is still charging when the
+      clock rises (0.90 V of 1.08 V), so a small difference in when it
+      starts to load fires the two sides 2.5 ps apart.
+   3. Each of the DN driver's PMOS and NMOS, the UP driver's NMOS, the
+      middle DN inverter and the idle-side lag inverters moved all three
+      corners the same way, in proportion to the gate delay, so no pair of
+      them closes the spread.
+
+   Fix: node a loads through 5 um devices, the first inverters are 4/2 um,
+   the UP switches are 1 um (below), and clk_fb carries 0.25 um more NMOS
+   gate than clk_ref's arming cell, which leaves -0.86, +1.72 and -0.83 ps.
+   The UP pulse (reset pulse) is 204, 129 and 93 ps at 50 % in the same
+   runs, over the 160 ps planned at slow. The PFD pumps every second cycle,
+   so it still re-arms in time there.
+
+Working-range guard threshold
+   The guard counts P1 edges (go_1, from the edge after the arming one)
+   and P8 edges (go_fb, from the arming edge) and samples go_fb a few gates
+   after go_1 flips: while P8 of each edge comes before P1 of the next,
+   both have flipped equally often. Hand runs of the PFD alone with P0, P1
+   and P8 from pulse sources through kit buffers, started with a short
+   line and then stepped to a longer one, set the sampling delay:
+
+   1. go_1 through two inverters sampling skip_fb: at ss, 1.08 V, -40 C
+      the guard acted with the line at 436.7 ps (1.05 periods), because
+      the sampler's first stage had not charged when its clock rose.
+   2. Four inverters: silent up to 520 ps at slow and acting at 560 ps,
+      past the 1.3-period end of the working range (541 ps).
+   3. Three inverters sampling go_fb on the falling go_1: silent up to
+      480 ps at every corner (8/7 of a period is 476 ps), partly acting at
+      490 to 500 ps and fully at 500 ps (typical, fast) and 520 ps (slow).
+      Lines of 160 ps (fast), 203 ps (typical) and 300 ps (slow) leave the
+      guard node below 0.11 V. This is kept. While it acts, DN stays off
+      and UP stays on from the next P0 edge.
 
 Line stops below the lock point at slow (open)
    In the start-up bench at slow with the new PFD (signoff sim, with the
@@ -220,7 +272,7 @@ DC-coupled converter tried against the slow stop (open)
    every corner with 10 kOhm and at slow with 40 kOhm. The idle oscillation
    and the stall at slow are open, so the AC-coupled converters stay in.
 
-Pump at slow: UP current held by its switch (open)
+Pump at slow: UP current held by its switch
    In runs of the PFD and pump with equal inputs at ss, 1.08 V, -40 C and
    VCTRL at the lock point, VCTRL rose 68 mV in 20 ns. The 0.5 um PMOS
    switches pass less than the 40 uA UP current there, so the servo drove
@@ -228,9 +280,17 @@ Pump at slow: UP current held by its switch (open)
    servo held the replica at VCTRL (VBP 0.36 V), but the pump still
    delivered 4.6 fC UP against 3.5 fC DN per pulse at slow, and 3.6 against
    4.8 fC at typical; with 1 um switches 4.6 against 3.5 fC at slow and 3.5
-   against 4.8 fC at typical. The UPB window is about 20 ps wider than the DN
-   window at slow, so the imbalance follows the PFD's output paths more than
-   the switch size. The switches were left at 0.5 um. Open.
+   against 4.8 fC at typical. The UPB window was about 20 ps wider than the DN
+   window at slow, so the imbalance followed the PFD's output paths more than
+   the switch size. With the PFD of "Static error of the PFD and pump over the
+   corners" the UP switches (and the replica's) were widened to 1 um: at slow
+   the UP common node sits at 0.93 V with 0.5 um, leaving the UP source
+   0.15 V, and the wider switch moved the slow corner's error by +5.7 ps
+   against +2.0 ps at typical and -0.7 ps at fast, the only change tried
+   that moved the corners apart. The DN switches stay at 0.5 um; 1 um added
+   about +5 ps at every corner. The servo, follower and replica loops kept
+   92.7 to 99.8, 81.1 to 82.2 and 64.8 to 73.8 degrees (signoff sim of the
+   stability bench at the three corners).
 
 Fine line at slow (open)
    In a signoff sim of the fine bench at slow (with the DC-coupled converters
@@ -365,6 +425,34 @@ UP source after reset
    With VCTRL clamped to VDDA during reset the servo drove VBP to about 0.2 V,
    so UP would leave reset far too strong. Fix: while READY is low VBP is
    parked on a quarter-size diode copy of the UP source.
+
+READY dip during the ramp
+   In hand runs of the bias block alone on the start-up bench's 10 ns ramp
+   with EN tied to VDDD, READY rose early in the ramp, fell once the core
+   settled, and rose again at 0.63 of the settled current (59 ns at slow).
+   Cause: with the core off, the detector's sense node had neither device
+   conducting and floated up with the ramp, and its PMOS copy took its gate
+   from pgate, which lags VDDA during the ramp, so that copy conducted
+   before the core carried current. The attempts were:
+
+   1. A weak keeper on sense (0.15/4 um both ways): READY never rose at
+      slow or typical within 150 ns.
+   2. A 0.15/20 um keeper and about 70 fF on sense: READY rose once, but
+      only at 0.94 to 1.0 of the settled current (132 ns at slow), because
+      the detector's margin over its trip grows slowly.
+   3. The PMOS copy fed from an NMOS copy of the core's diode, with the
+      same keeper and 1 um gate capacitors on sense and senseb: a false
+      READY of 0.70 V at VDDA 0.83 V (typical); with 2 um capacitors it
+      was clean but tripped at 0.90 to 0.98.
+
+   Fix: the same NMOS-fed copy at twice the branch current against a k=4
+   degenerated NMOS on a quarter of the resistor, so the margin is four
+   times larger, with the 0.15/20 um keeper and 2/2 um capacitors. READY
+   then rises once at 69, 36 and 19 ns (0.82, 0.76 and 0.78 of the settled
+   current) at slow, typical and fast, and stays high; before that it never
+   exceeds 0.32 V, at VDDA below 0.49 V. The core itself still needs about
+   60 ns past the end of the ramp at slow to reach that current, so READY
+   comes about 140 CKV cycles after the supply passes 1.08 V there (open).
 
 Bias core in triode
    A 2.6 kOhm rppd put the beta multiplier in strong inversion with one device

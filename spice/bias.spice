@@ -20,12 +20,23 @@ XMSD start enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ static logic, mini
 XMSI pgate start ngate VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1 $ kicks pgate down and ngate up from the zero state
 
 * ready detector
-XMDP sense pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1 $ one unit, half the core branch
-XMDN sense ngate vsense VSS sg13_lv_nmos w=2u l=1u ng=1 m=1 $ k=1 against half the current
-XR2 vsense VSS VSS rppd w=1u l=195u b=0 m=1 $ trips near half the settled current on a cold ramp
+* the comparison is fed from the nmos side of the core: during a cold ramp pgate lags vdda, so
+* a copy taken from pgate conducts before the core does and raised a false ready
+XMDA mirror ngate VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1 $ copy of the core's nmos diode
+XMDM mirror mirror VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1
+XMDP sense mirror VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=2 $ twice the branch current
+XMDN sense ngate vsense VSS sg13_lv_nmos w=2u l=1u ng=1 m=4 $ k=4 against twice the current, four times the old margin
+XR2 vsense VSS VSS rppd w=1u l=49u b=0 m=1 $ trips near 0.8 of the settled current on a cold ramp
 XMDOFF sense enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ static logic, minimum
 XMI1P senseb sense VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ first inverter, minimum
 XMI1N senseb sense VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+* hysteresis, and a power-up state of not ready
+XMKP sense senseb VDDA VDDA sg13_lv_pmos w=0.15u l=20u ng=1 m=1 $ weak keeper both ways, ready does not dip once it has risen
+XMKN sense senseb VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 m=1
+XMCS VSS sense VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1 $ sense held to vss and senseb to vdda while the ramp is too low to drive them
+XMCB VDDA senseb VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 m=1
+
 XMI2P READY senseb VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ drives the start logic and the clamps
 XMI2N READY senseb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 

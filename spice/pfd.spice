@@ -1,6 +1,6 @@
-* tri-state pfd with the edge-counted start, comparing every second cycle
+* tri-state pfd with the edge-counted start and the working-range guard, comparing every second cycle
 
-.subckt pfd P0 P8 CKB READY RUNB UP UPB DN DNB VDDA VSS
+.subckt pfd P0 P1 P8 CKB READY RUNB UP UPB DN DNB VDDA VSS
 
 * ready latched while ckv is low, so the gate opens on a whole pulse
 XL READY CKB ready_l VDDA VSS pfd_latch
@@ -9,20 +9,29 @@ XRN2 run RUNB VDDA VSS pfd_inv
 
 * the line settles for 16 ckv cycles after the gate opens: the first edges through an idle
 * line come out early or merge, so edges are counted only once the line runs evenly
-XW1 CKB run c1 VDDA VSS pfd_toggle
-XW2 c1 run c2 VDDA VSS pfd_toggle
-XW3 c2 run c3 VDDA VSS pfd_toggle
-XW4 c3 run c4 VDDA VSS pfd_toggle
+XW1 CKB c1 run c1 VDDA VSS pfd_flop
+XW2 c1 c2 run c2 VDDA VSS pfd_flop
+XW3 c2 c3 run c3 VDDA VSS pfd_flop
+XW4 c3 c4 run c4 VDDA VSS pfd_flop
 XRUNB run_b run VDDA VSS pfd_inv
 XSET c4 run run_b settled_b VDDA VSS pfd_set
 XSETI settled settled_b VDDA VSS pfd_inv
 XSETB settled_bb settled VDDA VSS pfd_inv
 
-* identical input buffers on p0 and p8
+* identical input buffers on p0, p1 and p8
 XBR1 r1 P0 VDDA VSS pfd_inv_in
 XBR2 clk_ref r1 VDDA VSS pfd_inv_clk
 XBF1 f1 P8 VDDA VSS pfd_inv_in
 XBF2 clk_fb f1 VDDA VSS pfd_inv_clk
+XBG1 g1 P1 VDDA VSS pfd_inv_in
+XBG2 clk_1 g1 VDDA VSS pfd_inv_clk
+
+* clock loads: clk_fb carries the arming cell's clock gates that clk_ref drives, 0.25 um more nmos
+* to null the pfd and pump's static error over the three corners; clk_1 as clk_fb
+XDFP VDDA clk_fb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XDFN VSS clk_fb VSS VSS sg13_lv_nmos w=3.25u l=0.13u  $ -0.8, +1.7 and -0.9 ps at slow, typical and fast
+XDGP VDDA clk_1 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
+XDGN VSS clk_1 VSS VSS sg13_lv_nmos w=5u l=0.13u
 
 * edge counter: the first p0 edge after settling arms both sides, so the feedback side takes
 * the p8 edge of that same ckv edge (d after it) and the reference side the next p0 edge
@@ -31,26 +40,44 @@ XARMI arm arm_b VDDA VSS pfd_inv_out
 
 * every second edge on each side: the pfd needs longer than the shortest line delay to
 * re-arm, so a flip-flop may load only in the low phase after an edge that it skipped
-XTR clk_ref arm go_ref VDDA VSS pfd_toggle
-XTF clk_fb arm go_fb VDDA VSS pfd_toggle
+XTR clk_ref go_ref arm go_ref VDDA VSS pfd_flop
+XTF clk_fb go_fb arm go_fb VDDA VSS pfd_flop
 XGR skip_ref go_ref VDDA VSS pfd_inv
 XGF skip_fb go_fb VDDA VSS pfd_inv
+XDRP VDDA go_ref VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ as the guard's sampler on go_fb
+XDRN VSS go_ref VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* working-range guard: go_1 counts p1 edges from edge n+1 and go_fb p8 edges from edge n, so
+* go_fb has flipped as often as go_1 exactly while p8 of each edge comes before p1 of the next.
+* arm reaches the p1 counter two gates late, after the p1 edge of the arming ckv edge.
+* the sampler reads go_fb three gates after go_1 falls, which puts the threshold near 1.2
+* periods (8/7 is 1.14), and blocks the feedback flip-flop's loading, so up stays on
+XA1 arm_d arm VDDA VSS pfd_inv
+XA2 arm_1 arm_d VDDA VSS pfd_inv
+XTG clk_1 go_1 arm_1 go_1 VDDA VSS pfd_flop
+XGD1 go_1d go_1 VDDA VSS pfd_inv
+XGD2 go_1dd go_1d VDDA VSS pfd_inv
+XGD3 sample go_1dd VDDA VSS pfd_inv
+XGS sample go_fb arm in_range VDDA VSS pfd_flop
+XGI guard in_range VDDA VSS pfd_inv
 
 * flip-flops, and a reset taken straight from the outputs. arm gates both flip-flops' firing
 * stacks; the reference side also loads only after arm, so it skips the arming edge, while the
 * feedback side loads all along and needs only arm high by the next p8 edge
 XFR clk_ref arm arm_b skip_ref rst_b qu VDDA VSS pfd_dff_skip
-XFF clk_fb arm VSS skip_fb rst_b qd VDDA VSS pfd_dff_skip
+XFF clk_fb arm guard skip_fb rst_b qd VDDA VSS pfd_dff_skip
 XRA rst_b up_i dn_i VDDA VSS pfd_nand2
 
-* outputs to the charge pump: each vctrl-side switch (upb, dn) turns on first and off first, so the
-* charge a common node gathers while both of its switches are off goes to the idle branch, never to vctrl
-XUI up_i qu VDDA VSS pfd_inv
-XDI dn_i qd VDDA VSS pfd_inv
+* outputs to the charge pump, one inverter more on the dn side. each vctrl-side switch (upb, dn)
+* turns on first and off first, so the charge a common node gathers while both of its switches
+* are off goes to the idle branch, never to vctrl
+XUI up_i qu VDDA VSS pfd_inv_first
+XDI dn_i qd VDDA VSS pfd_inv_first
 XOUB UPB up_i VDDA VSS pfd_inv_out
-XOU UP UPB VDDA VSS pfd_inv_out
-XOD DN qd VDDA VSS pfd_inv_dn
-XODB DNB DN VDDA VSS pfd_inv_out
+XOU UP UPB VDDA VSS pfd_inv_lag
+XDM dn_m dn_i VDDA VSS pfd_inv_out
+XOD DN dn_m VDDA VSS pfd_inv_out
+XODB DNB DN VDDA VSS pfd_inv_lag
 Cw_up UP VSS 1f  $ wire to the pump, estimate
 Cw_upb UPB VSS 1f
 Cw_dn DN VSS 1f
@@ -60,17 +87,17 @@ Cw_dnb DNB VSS 1f
 * d tied high: qb falls on a rising clk and disarms itself, rstb pulls it back, en low holds it
 * and blocks firing; node a loads while clk is low only with enb and skip low
 .subckt pfd_dff_skip CLK EN ENB SKIP RSTB QB VDDA VSS
-XMP0 n0 ENB VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u  $ three in series to node a, 1.5 um each
-XMPS n1 SKIP n0 VDDA sg13_lv_pmos w=1.5u l=0.13u
-XMP1 a CLK n1 VDDA sg13_lv_pmos w=1.5u l=0.13u  $ arms a while clk is low
+XMP0 n0 ENB VDDA VDDA sg13_lv_pmos w=5u l=0.13u  $ a must be full before the edge at ss, or the two sides fire apart
+XMPS n1 SKIP n0 VDDA sg13_lv_pmos w=5u l=0.13u
+XMP1 a CLK n1 VDDA sg13_lv_pmos w=5u l=0.13u
 XMN0 a ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMNS a SKIP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMN1 a x VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ weak, so a falls only after qb has fired
 XMN2 QB a m VSS sg13_lv_nmos w=2u l=0.13u
 XMN3 m CLK m2 VSS sg13_lv_nmos w=2u l=0.13u
 XMNE m2 EN VSS VSS sg13_lv_nmos w=2u l=0.13u  $ firing stack of three, equal on both sides
-XMP3 QB RSTB VDDA VDDA sg13_lv_pmos w=2u l=0.13u  $ reset pulls qb back high
-XMP4 QB EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u  $ holds qb high while disabled
+XMP3 QB RSTB VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+XMP4 QB EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XMK1 x QB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMK2 x QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMK3 QB x VDDA VDDA sg13_lv_pmos w=0.15u l=0.6u  $ weak keeper both ways, qb may wait many cycles
@@ -80,14 +107,14 @@ XMK4 QB x VSS VSS sg13_lv_nmos w=0.15u l=0.6u
 * set once: qb falls on the first rising clk after en and stays low until en falls
 .subckt pfd_set CLK EN ENB QB VDDA VSS
 XMP0 n0 ENB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMP1 a CLK n0 VDDA sg13_lv_pmos w=1u l=0.13u  $ arms a while clk is low
+XMP1 a CLK n0 VDDA sg13_lv_pmos w=1u l=0.13u
 XMN0 a ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMN3 QB CLK m VSS sg13_lv_nmos w=3u l=0.13u  $ clk on top, so the falling qb does not couple node a down
-XMN2 m a VSS VSS sg13_lv_nmos w=3u l=0.13u  $ a stays high, so qb is driven low through the whole high phase
+XMN2 m a VSS VSS sg13_lv_nmos w=3u l=0.13u
 XMP4 QB EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ clears the set when en falls, over the keeper
 XMK1 x QB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMK2 x QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMK3 QB x VDDA VDDA sg13_lv_pmos w=0.15u l=0.6u  $ weak keeper both ways
+XMK3 QB x VDDA VDDA sg13_lv_pmos w=0.15u l=0.6u
 XMK4 QB x VSS VSS sg13_lv_nmos w=0.15u l=0.6u
 .ends pfd_set
 
@@ -101,14 +128,32 @@ XMQ1 mb m VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMQ2 mb m VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMF1 fb mb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XMF2 fb mb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMT3 fb clk_b m VSS sg13_lv_nmos w=0.15u l=0.13u  $ feedback closes while clk is low
+XMT3 fb clk_b m VSS sg13_lv_nmos w=0.15u l=0.13u
 XMT4 fb CLK m VDDA sg13_lv_pmos w=0.15u l=0.13u
 XMO1 Q mb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMO2 Q mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends pfd_latch
 
+* true single-phase flip-flop: q = not d after a rising clk; while arm is low, x and q are held
+* high, and arm may rise in either clock phase without a change. with d tied to q it toggles
+.subckt pfd_flop CLK D ARM Q VDDA VSS
+XP1 n1 D VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XP2 x CLK n1 VDDA sg13_lv_pmos w=1u l=0.13u
+XN1 x D n4 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN1A n4 ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPR1 x ARM VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XP3 y CLK VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XN2 y x n2 VSS sg13_lv_nmos w=1u l=0.13u
+XN3 n2 CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP4 Q y VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XN4 Q CLK n3 VSS sg13_lv_nmos w=1u l=0.13u
+XN5 n3 y n5 VSS sg13_lv_nmos w=1u l=0.13u
+XN5A n5 ARM VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPR2 Q ARM VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+.ends pfd_flop
+
 .subckt pfd_nand2 Y A B VDDA VSS
-XMP1 Y A VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u  $ the reset path sets the pulse width
+XMP1 Y A VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
 XMP2 Y B VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
 XMN1 Y A m VSS sg13_lv_nmos w=1.5u l=0.13u
 XMN2 m B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
@@ -126,36 +171,23 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 .ends pfd_inv_in
 
 .subckt pfd_inv_clk Y A VDDA VSS
-XMP Y A VDDA VDDA sg13_lv_pmos w=2u l=0.13u  $ clocks two flip-flops on the reference side
+XMP Y A VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends pfd_inv_clk
 
+* strong, so that the up and dn windows keep sharp edges into the reset gate and the next inverter
+.subckt pfd_inv_first Y A VDDA VSS
+XMP Y A VDDA VDDA sg13_lv_pmos w=4u l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u
+.ends pfd_inv_first
+
 .subckt pfd_inv_out Y A VDDA VSS
-XMP Y A VDDA VDDA sg13_lv_pmos w=3u l=0.13u  $ drives the pump switches and the reset gate
+XMP Y A VDDA VDDA sg13_lv_pmos w=3u l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 .ends pfd_inv_out
 
-* n-heavy, so dn rises late and falls early; this trims the dn window to the up window, which
-* passes one inverter more
-.subckt pfd_inv_dn Y A VDDA VSS
-XMP Y A VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u  $ with equal pfd inputs and the pump: -0.2 ps net up per pulse at tt, +0.6 at ff
-XMN Y A VSS VSS sg13_lv_nmos w=2.05u l=0.13u
-.ends pfd_inv_dn
-
-* true single-phase toggle: go flips on every rising clk; while arm is low, x is held high so
-* go is held high, and arm may rise in either clock phase without a flip
-.subckt pfd_toggle CLK ARM GO VDDA VSS
-XP1 n1 GO VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ stage 1, x = not go while clk is low
-XP2 x CLK n1 VDDA sg13_lv_pmos w=1u l=0.13u
-XN1 x GO n4 VSS sg13_lv_nmos w=0.5u l=0.13u
-XN1A n4 ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPR1 x ARM VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u  $ holds x high while disarmed
-XP3 y CLK VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ stage 2, precharged while clk is low
-XN2 y x n2 VSS sg13_lv_nmos w=1u l=0.13u
-XN3 n2 CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
-XP4 GO y VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ stage 3, go = not y while clk is high
-XN4 GO CLK n3 VSS sg13_lv_nmos w=1u l=0.13u
-XN5 n3 y n5 VSS sg13_lv_nmos w=1u l=0.13u
-XN5A n5 ARM VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPR2 GO ARM VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u  $ holds go high while disarmed
-.ends pfd_toggle
+* idle-side switch drive, lags its vctrl-side signal by one small inverter
+.subckt pfd_inv_lag Y A VDDA VSS
+XMP Y A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends pfd_inv_lag

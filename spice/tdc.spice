@@ -9,7 +9,7 @@ XSAMPLER T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T
 
 * bias and start
 XBIAS EN READY ipump iservo ibuffer ireplica iconv VDDA VSS bias
-XPFD P0 P8 CKB READY RUNB UP UPB DN DNB VDDA VSS pfd
+XPFD P0 P1 P8 CKB READY RUNB UP UPB DN DNB VDDA VSS pfd
 
 * loop
 XCP UP UPB DN DNB READY VCTRL ipump vbp replica idle VDDA VSS cp
