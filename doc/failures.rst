@@ -200,10 +200,67 @@ Static error of the PFD and pump over the corners
 
    Fix: node a loads through 5 um devices, the first inverters are 4/2 um,
    the UP switches are 1 um (below), and clk_fb carries 0.25 um more NMOS
-   gate than clk_ref's arming cell, which leaves -0.86, +1.72 and -0.83 ps.
-   The UP pulse (reset pulse) is 204, 129 and 93 ps at 50 % in the same
-   runs, over the 160 ps planned at slow. The PFD pumps every second cycle,
-   so it still re-arms in time there.
+   gate than clk_ref's arming cell (raised to 1 um for the loop, see "Line
+   long in the loop at typical"), which leaves -0.86, +1.72 and -0.83 ps,
+   and -3.0, +1.4 and -1.2 ps when the run starts with a line of 0.75
+   periods and steps it to one period after arming. The UP pulse (reset
+   pulse) is 204, 129 and 93 ps at 50 % in the same runs, over the 160 ps
+   planned at slow. The PFD pumps every second cycle, so it still re-arms
+   in time there.
+
+Every second line delay long in the loop
+   In the start-up bench at typical (signoff sim, and hand reruns of its
+   deck with more nodes saved) the line settled 15 ps long on average,
+   although the PFD and pump alone null within 2 ps. The line delay
+   alternated from cycle to cycle between T + 8.5 ps and T + 20.5 ps, the
+   P0 intervals between T + 5 ps and T - 5 ps, and the PFD, comparing every
+   second cycle, nulled only the shorter one. The deck with the PFD of
+   commit 67ebec3 alternated the same way (T - 1.4 and T + 7.6 ps, 3.05 ps
+   on average). Hand reruns ruled out the pump (0.5 um UP switches gave
+   14.2 ps), the time step (5 ps gave 14.8 ps) and the PFD's supply (a
+   supply of its own gave 15.4 ps). Cause: the 16-cycle settling counter
+   kept toggling on CKB after the start, and its first stage loads CKB
+   differently on alternate cycles, so CKB moved by about 6 ps every second
+   edge. Fix: the counter stops once the start logic has settled. The line
+   then ran within 0.5 ps from cycle to cycle, 6.6 ps long (hand rerun of
+   the typical bench).
+
+Line long in the loop at typical (open)
+   With the counter stopped, the start-up bench (signoff sim) settles the
+   line 6.56 ps long at typical and 2.49 ps long at fast (lock in 309
+   cycles), while the same PFD and pump with VCTRL held null at +1.4 and
+   -1.2 ps. The PFD itself sees P8 about 7 ps after P0 at each compare in
+   the loop, so about 5 ps comes from the loop around it, most likely VCTRL
+   moving during the pulses, which a held VCTRL hides. With 0.75 um more
+   NMOS on clk_fb (4 um) the bench gave 4.59 ps at typical, still falling
+   by about 0.2 ps per 20 ns at the end of the run, and 1.52 ps at fast
+   (lock in 242 cycles); held-VCTRL runs then give -9.5, -1.4 and -3.1 ps
+   at slow, typical and fast. At typical the start-up script also pairs
+   the edges one off, because P0 loses its second edge after the gate
+   opens while P8 does not, so it prints about 410 ps and no lock; the
+   figures above pair each P0 edge with the P8 edge within half a period
+   of one period after it. The 4 um load is kept. At slow the bench ran
+   with one start and every edge through the line, but READY came 61 ns
+   after the supply reached 1.08 V and the line was still 35 ps short of
+   one period, approaching by about 14 ps per 20 ns, when the run ended at
+   250 ns, so it gives no lock. Open.
+
+Start with the line between one period and one period plus the arm delay
+   Hand runs of the PFD alone with the line fixed from the start: at slow
+   it pumps the right way for 0.64 to 1.44 periods, but at typical and fast
+   a line of 1.08 periods pumps DN, and one of 1.44 periods at fast and
+   typical pairs P8 with the P0 two edges later. Cause: arm rises about
+   140 ps after P0 at fast, inside the high phase of the previous edge's
+   P8, and the feedback flip-flop, whose node a is loaded all along, fires
+   as soon as its enable rises. A pull-down that empties node a during each
+   clock high phase before arm (3 um devices) made 1.08 periods pump UP at
+   typical and 1.03 at fast, but 1.08 at fast still pumped DN, and the
+   extra clock load made the guard act at slow on a line of 0.75 periods
+   in the same runs, so it was taken out. A latch that passes arm only while P8
+   is low fixed 1.08 periods at every corner but delayed the enable, so
+   the clamp's line pumped UP at typical (0.49 periods) and slow (0.64). Not
+   fixed. READY now rises after the ramp at every corner, with the line at
+   the clamp, so the start always has the line shorter than one period.
 
 Working-range guard threshold
    The guard counts P1 edges (go_1, from the edge after the arming one)
@@ -318,12 +375,14 @@ Start at fast passed one period with skewed converters
    locked at fast; the cycle-to-cycle ripple of pumping on every second cycle
    was not measured there. Open.
 
-Start logic released twice during the ramp (open)
+Start logic released twice during the ramp
    In the sign-off run at typical with a 10 ns ramp, the start logic's run
    signal rose at 7.7 ns, when VDDA was 0.93 V and the line longer than two
    periods, fell again, and rose for good at 34.8 ns. READY, which feeds it,
-   fell back once during the ramp. The second start locked. The cause of
-   READY's dip is not found yet.
+   fell back once during the ramp. The cause and the fix are in "READY dip
+   during the ramp" under the bias. With the new detector the start-up
+   bench counts one start at slow, typical and fast (signoff sims), with
+   the run signal rising at 71.5, 46.9 and 36.3 ns.
 
 Slow corner can't lock (open)
    In hand runs of the line and fine line with VN and VP forced to the rails,
@@ -453,6 +512,15 @@ READY dip during the ramp
    exceeds 0.32 V, at VDDA below 0.49 V. The core itself still needs about
    60 ns past the end of the ramp at slow to reach that current, so READY
    comes about 140 CKV cycles after the supply passes 1.08 V there (open).
+
+PFD, pump and bias power over their share (open)
+   In hand runs of the PFD, pump, amplifiers and bias block at typical with
+   the PFD comparing (P0, P1 and P8 at 2.4 GHz), the PFD drew 735 uA and
+   the rest 206 uA from VDDA, 1.13 mW against the 0.4 mW share. The PFD of
+   commit 67ebec3 drew 488 uA in the same runs (0.84 mW with the rest). The
+   increase is the P1 input path and counter, the matched clock loads, the
+   5 um loading stacks and the 4/2 um first inverters, all switching at
+   2.4 GHz or half of it. Open.
 
 Bias core in triode
    A 2.6 kOhm rppd put the beta multiplier in strong inversion with one device

@@ -8,12 +8,14 @@ XRN1 RUNB ready_l READY VDDA VSS pfd_nand2
 XRN2 run RUNB VDDA VSS pfd_inv
 
 * the line settles for 16 ckv cycles after the gate opens: the first edges through an idle
-* line come out early or merge, so edges are counted only once the line runs evenly
-XW1 CKB c1 run c1 VDDA VSS pfd_flop
-XW2 c1 c2 run c2 VDDA VSS pfd_flop
-XW3 c2 c3 run c3 VDDA VSS pfd_flop
-XW4 c3 c4 run c4 VDDA VSS pfd_flop
+* line come out early or merge, so edges are counted only once the line runs evenly. the
+* counter then stops, because its toggling load on ckb made every second line delay 12 ps longer
+XW1 CKB c1 count c1 VDDA VSS pfd_flop
+XW2 c1 c2 count c2 VDDA VSS pfd_flop
+XW3 c2 c3 count c3 VDDA VSS pfd_flop
+XW4 c3 c4 count c4 VDDA VSS pfd_flop
 XRUNB run_b run VDDA VSS pfd_inv
+XCNT count run_b settled VDDA VSS pfd_nor2
 XSET c4 run run_b settled_b VDDA VSS pfd_set
 XSETI settled settled_b VDDA VSS pfd_inv
 XSETB settled_bb settled VDDA VSS pfd_inv
@@ -26,10 +28,11 @@ XBF2 clk_fb f1 VDDA VSS pfd_inv_clk
 XBG1 g1 P1 VDDA VSS pfd_inv_in
 XBG2 clk_1 g1 VDDA VSS pfd_inv_clk
 
-* clock loads: clk_fb carries the arming cell's clock gates that clk_ref drives, 0.25 um more nmos
-* to null the pfd and pump's static error over the three corners; clk_1 as clk_fb
+* clock loads: clk_fb carries the arming cell's clock gates that clk_ref drives, plus 1 um of nmos
+* that delays p8 by a few ps, because the loop settles the line about 5 ps longer than the pfd and
+* pump null with vctrl held; clk_1 as clk_fb
 XDFP VDDA clk_fb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XDFN VSS clk_fb VSS VSS sg13_lv_nmos w=3.25u l=0.13u  $ -0.8, +1.7 and -0.9 ps at slow, typical and fast
+XDFN VSS clk_fb VSS VSS sg13_lv_nmos w=4u l=0.13u  $ 4.6 ps at typical and 1.5 ps at fast in the start-up bench
 XDGP VDDA clk_1 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
 XDGN VSS clk_1 VSS VSS sg13_lv_nmos w=5u l=0.13u
 
@@ -158,6 +161,13 @@ XMP2 Y B VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
 XMN1 Y A m VSS sg13_lv_nmos w=1.5u l=0.13u
 XMN2 m B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 .ends pfd_nand2
+
+.subckt pfd_nor2 Y A B VDDA VSS
+XMP1 m A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMP2 Y B m VDDA sg13_lv_pmos w=1u l=0.13u
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN2 Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends pfd_nor2
 
 .subckt pfd_inv Y A VDDA VSS
 XMP Y A VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
