@@ -280,7 +280,9 @@ Working-range guard threshold
       490 to 500 ps and fully at 500 ps (typical, fast) and 520 ps (slow).
       Lines of 160 ps (fast), 203 ps (typical) and 300 ps (slow) leave the
       guard node below 0.11 V. This is kept. While it acts, DN stays off
-      and UP stays on from the next P0 edge.
+      and UP stays on from the next P0 edge. With the final 4 um load on
+      clk_fb the guard is silent at 470 ps, starts at 480 ps (0.46 V at
+      slow, 0.19 V at fast) and acts at 490 ps (fast) and 500 ps (slow).
 
 Line stops below the lock point at slow (open)
    In the start-up bench at slow with the new PFD (signoff sim, with the
