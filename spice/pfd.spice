@@ -53,7 +53,7 @@ XDRN VSS go_ref VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * working-range guard: go_1 counts p1 edges from edge n+1 and go_fb p8 edges from edge n, so
 * go_fb has flipped as often as go_1 exactly while p8 of each edge comes before p1 of the next.
 * arm reaches the p1 counter two gates late, after the p1 edge of the arming ckv edge.
-* the sampler reads go_fb three gates after go_1 falls, which puts the threshold near 1.2
+* the sampler reads go_fb three gates after go_1 falls, which puts the threshold at 1.15 to 1.2
 * periods (8/7 is 1.14), and blocks the feedback flip-flop's loading, so up stays on
 XA1 arm_d arm VDDA VSS pfd_inv
 XA2 arm_1 arm_d VDDA VSS pfd_inv
