@@ -170,9 +170,9 @@ READY latched during the ramp
    not parked, followed VDDA through its decap, and the line ran with its
    loads off for 40 ns. The converters saw 0.6 V per side, the start logic
    counted edges of P8 before any of P0, and the typical start-up run of the
-   current-mode line never locked (the line settled at half a period). Fix for
-   now: the keeper is removed again, so READY dips once as in the first cut.
-   A detector that stays low until the core carries current is open.
+   current-mode line never locked (the line settled at half a period). The
+   keeper was removed again, and READY dipped once as in the first cut. The
+   fix is in "READY dip during the ramp" under the bias.
 
 No lock from a cold start: a PFD blind to the start's phase error
    With the current-mode line the start-up run at typical (sign-off bench,
@@ -245,14 +245,125 @@ Arming too slow at the slow corner
    its load path. Arm then rises 110 ps after the PFD's P0 clock at slow,
    against 263 ps to the P8 edge.
 
-UP and DN widths with the new PFD (open)
+UP and DN widths with the new PFD
    With equal inputs the UP window came out wider than the DN window. In
    PFD and pump runs with ideal bias currents (VCTRL at 0.48, 0.6 and
    0.37 V) a 2.4/2.05 um DN driver leaves -0.2 ps of net UP charge per
    pulse at typical and +0.6 ps at fast, but +32.5 ps at slow, where both pulses
    overlap for about 190 ps and the pump's UP and DN currents differ. The
-   UP path passes two inverters more than the DN path, so no single driver
-   size balances all corners. Open.
+   UP path passed two inverters more than the DN path, so no single driver
+   size balanced all corners. The fix is in "Static error of the PFD and
+   pump over the corners" below.
+
+Static error of the PFD and pump over the corners
+   Hand runs of the PFD, pump, amplifiers and bias block, with P0, P1 and P8
+   from pulse sources through kit buffers, VCTRL held at 0.595 V (ss,
+   1.08 V, -40 C), 0.48 V (tt) and 0.37 V (ff, 1.32 V, 85 C) and the
+   charge into VCTRL taken per pulse at P8 - P0 = T and T + 20 ps, gave
+   the line error at which the net charge is zero. The PFD of commit
+   67ebec3 gave -28.5, -1.6 and -5.4 ps (negative: the line settles short).
+   The attempts were:
+
+   1. A transmission gate in the UP path to match the DN path's extra
+      inverter: -93 ps at slow, because the gate passes a rising edge
+      61 ps late and a falling one 38 ps late there.
+   2. One strong first inverter on each flip-flop output (XUI, XDI), and
+      the extra DN inverter after it, all output inverters equal: -6.8,
+      +2.8 and +3.0 ps. The 50 % windows of UPB and DN then differed by
+      +7.4, -1.6 and -1.9 ps, and the net charge followed that difference.
+      Cause at slow: node a of each flip-flop is still charging when the
+      clock rises (0.90 V of 1.08 V), so a small difference in when it
+      starts to load fires the two sides 2.5 ps apart.
+   3. Each of the DN driver's PMOS and NMOS, the UP driver's NMOS, the
+      middle DN inverter and the idle-side lag inverters moved all three
+      corners the same way, in proportion to the gate delay, so no pair of
+      them closes the spread.
+
+   Fix: node a loads through 5 um devices, the first inverters are 4/2 um,
+   the UP switches are 1 um (below), and clk_fb carries 0.25 um more NMOS
+   gate than clk_ref's arming cell (raised to 1 um for the loop, see "Line
+   long in the loop at typical"), which leaves -0.86, +1.72 and -0.83 ps,
+   and -3.0, +1.4 and -1.2 ps when the run starts with a line of 0.75
+   periods and steps it to one period after arming. The UP pulse (reset
+   pulse) is 204, 129 and 93 ps at 50 % in the same runs, over the 160 ps
+   planned at slow. The PFD pumps every second cycle, so it still re-arms
+   in time there.
+
+Every second line delay long in the loop
+   In the start-up bench at typical (signoff sim, and hand reruns of its
+   deck with more nodes saved) the line settled 15 ps long on average,
+   although the PFD and pump alone null within 2 ps. The line delay
+   alternated from cycle to cycle between T + 8.5 ps and T + 20.5 ps, the
+   P0 intervals between T + 5 ps and T - 5 ps, and the PFD, comparing every
+   second cycle, nulled only the shorter one. The deck with the PFD of
+   commit 67ebec3 alternated the same way (T - 1.4 and T + 7.6 ps, 3.05 ps
+   on average). Hand reruns ruled out the pump (0.5 um UP switches gave
+   14.2 ps), the time step (5 ps gave 14.8 ps) and the PFD's supply (a
+   supply of its own gave 15.4 ps). Cause: the 16-cycle settling counter
+   kept toggling on CKB after the start, and its first stage loads CKB
+   differently on alternate cycles, so CKB moved by about 6 ps every second
+   edge. Fix: the counter stops once the start logic has settled. The line
+   then ran within 0.5 ps from cycle to cycle, 6.6 ps long (hand rerun of
+   the typical bench).
+
+Line long in the loop at typical (open)
+   With the counter stopped, the start-up bench (signoff sim) settles the
+   line 6.56 ps long at typical and 2.49 ps long at fast (lock in 309
+   cycles), while the same PFD and pump with VCTRL held null at +1.4 and
+   -1.2 ps. The PFD itself sees P8 about 7 ps after P0 at each compare in
+   the loop, so about 5 ps comes from the loop around it, most likely VCTRL
+   moving during the pulses, which a held VCTRL hides. With 0.75 um more
+   NMOS on clk_fb (4 um) the bench gave 4.59 ps at typical, still falling
+   by about 0.2 ps per 20 ns at the end of the run, and 1.52 ps at fast
+   (lock in 242 cycles); held-VCTRL runs then give -9.5, -1.4 and -3.1 ps
+   at slow, typical and fast. At typical the start-up script also pairs
+   the edges one off, because P0 loses its second edge after the gate
+   opens while P8 does not, so it prints about 410 ps and no lock; the
+   figures above pair each P0 edge with the P8 edge within half a period
+   of one period after it. The 4 um load is kept. At slow the bench ran
+   with one start and every edge through the line, but READY came 61 ns
+   after the supply reached 1.08 V and the line was still 35 ps short of
+   one period, approaching by about 14 ps per 20 ns, when the run ended at
+   250 ns, so it gives no lock. Open.
+
+Start with the line between one period and one period plus the arm delay
+   Hand runs of the PFD alone with the line fixed from the start: at slow
+   it pumps the right way for 0.64 to 1.44 periods, but at typical and fast
+   a line of 1.08 periods pumps DN, and one of 1.44 periods at fast and
+   typical pairs P8 with the P0 two edges later. Cause: arm rises about
+   140 ps after P0 at fast, inside the high phase of the previous edge's
+   P8, and the feedback flip-flop, whose node a is loaded all along, fires
+   as soon as its enable rises. A pull-down that empties node a during each
+   clock high phase before arm (3 um devices) made 1.08 periods pump UP at
+   typical and 1.03 at fast, but 1.08 at fast still pumped DN, and the
+   extra clock load made the guard act at slow on a line of 0.75 periods
+   in the same runs, so it was taken out. A latch that passes arm only while P8
+   is low fixed 1.08 periods at every corner but delayed the enable, so
+   the clamp's line pumped UP at typical (0.49 periods) and slow (0.64). Not
+   fixed. READY now rises after the ramp at every corner, with the line at
+   the clamp, so the start always has the line shorter than one period.
+
+Working-range guard threshold
+   The guard counts P1 edges (go_1, from the edge after the arming one)
+   and P8 edges (go_fb, from the arming edge) and samples go_fb a few gates
+   after go_1 flips: while P8 of each edge comes before P1 of the next,
+   both have flipped equally often. Hand runs of the PFD alone with P0, P1
+   and P8 from pulse sources through kit buffers, started with a short
+   line and then stepped to a longer one, set the sampling delay:
+
+   1. go_1 through two inverters sampling skip_fb: at ss, 1.08 V, -40 C
+      the guard acted with the line at 436.7 ps (1.05 periods), because
+      the sampler's first stage had not charged when its clock rose.
+   2. Four inverters: silent up to 520 ps at slow and acting at 560 ps,
+      past the 1.3-period end of the working range (541 ps).
+   3. Three inverters sampling go_fb on the falling go_1: silent up to
+      480 ps at every corner (8/7 of a period is 476 ps), partly acting at
+      490 to 500 ps and fully at 500 ps (typical, fast) and 520 ps (slow).
+      Lines of 160 ps (fast), 203 ps (typical) and 300 ps (slow) leave the
+      guard node below 0.11 V. This is kept. While it acts, DN stays off
+      and UP stays on from the next P0 edge. With the final 4 um load on
+      clk_fb the guard is silent at 470 ps, starts at 480 ps (0.46 V at
+      slow, 0.19 V at fast) and acts at 490 ps (fast) and 500 ps (slow).
 
 Line stops below the lock point at slow (open)
    In the start-up bench at slow with the new PFD (signoff sim, with the
@@ -305,7 +416,7 @@ DC-coupled converter tried against the slow stop (open)
    P8 247 ps after P0, and VCTRL falls from 1.08 V to 1.00 V and stays there.
    The cause is not found. Open.
 
-Pump at slow: UP current held by its switch (open)
+Pump at slow: UP current held by its switch
    In runs of the PFD and pump with equal inputs at ss, 1.08 V, -40 C and
    VCTRL at the lock point, VCTRL rose 68 mV in 20 ns. The 0.5 um PMOS
    switches pass less than the 40 uA UP current there, so the servo drove
@@ -313,9 +424,17 @@ Pump at slow: UP current held by its switch (open)
    servo held the replica at VCTRL (VBP 0.36 V), but the pump still
    delivered 4.6 fC UP against 3.5 fC DN per pulse at slow, and 3.6 against
    4.8 fC at typical; with 1 um switches 4.6 against 3.5 fC at slow and 3.5
-   against 4.8 fC at typical. The UPB window is about 20 ps wider than the DN
-   window at slow, so the imbalance follows the PFD's output paths more than
-   the switch size. The switches were left at 0.5 um. Open.
+   against 4.8 fC at typical. The UPB window was about 20 ps wider than the DN
+   window at slow, so the imbalance followed the PFD's output paths more than
+   the switch size. With the PFD of "Static error of the PFD and pump over the
+   corners" the UP switches (and the replica's) were widened to 1 um: at slow
+   the UP common node sits at 0.93 V with 0.5 um, leaving the UP source
+   0.15 V, and the wider switch moved the slow corner's error by +5.7 ps
+   against +2.0 ps at typical and -0.7 ps at fast, the only change tried
+   that moved the corners apart. The DN switches stay at 0.5 um; 1 um added
+   about +5 ps at every corner. The servo, follower and replica loops kept
+   92.7 to 99.8, 81.1 to 82.2 and 64.8 to 73.8 degrees (signoff sim of the
+   stability bench at the three corners).
 
 Fine line at slow (open)
    In a signoff sim of the fine bench at slow (with the DC-coupled converters
@@ -343,12 +462,14 @@ Start at fast passed one period with skewed converters
    locked at fast; the cycle-to-cycle ripple of pumping on every second cycle
    was not measured there. Open.
 
-Start logic released twice during the ramp (open)
+Start logic released twice during the ramp
    In the sign-off run at typical with a 10 ns ramp, the start logic's run
    signal rose at 7.7 ns, when VDDA was 0.93 V and the line longer than two
    periods, fell again, and rose for good at 34.8 ns. READY, which feeds it,
-   fell back once during the ramp. The second start locked. The cause of
-   READY's dip is not found yet.
+   fell back once during the ramp. The cause and the fix are in "READY dip
+   during the ramp" under the bias. With the new detector the start-up
+   bench counts one start at slow, typical and fast (signoff sims), with
+   the run signal rising at 71.5, 46.9 and 36.3 ns.
 
 Slow corner can't lock (open)
    In hand runs of the line and fine line with VN and VP forced to the rails,
@@ -679,6 +800,43 @@ UP source after reset
    With VCTRL clamped to VDDA during reset the servo drove VBP to about 0.2 V,
    so UP would leave reset far too strong. Fix: while READY is low VBP is
    parked on a quarter-size diode copy of the UP source.
+
+READY dip during the ramp
+   In hand runs of the bias block alone on the start-up bench's 10 ns ramp
+   with EN tied to VDDD, READY rose early in the ramp, fell once the core
+   settled, and rose again at 0.63 of the settled current (59 ns at slow).
+   Cause: with the core off, the detector's sense node had neither device
+   conducting and floated up with the ramp, and its PMOS copy took its gate
+   from pgate, which lags VDDA during the ramp, so that copy conducted
+   before the core carried current. The attempts were:
+
+   1. A weak keeper on sense (0.15/4 um both ways): READY never rose at
+      slow or typical within 150 ns.
+   2. A 0.15/20 um keeper and about 70 fF on sense: READY rose once, but
+      only at 0.94 to 1.0 of the settled current (132 ns at slow), because
+      the detector's margin over its trip grows slowly.
+   3. The PMOS copy fed from an NMOS copy of the core's diode, with the
+      same keeper and 1 um gate capacitors on sense and senseb: a false
+      READY of 0.70 V at VDDA 0.83 V (typical); with 2 um capacitors it
+      was clean but tripped at 0.90 to 0.98.
+
+   Fix: the same NMOS-fed copy at twice the branch current against a k=4
+   degenerated NMOS on a quarter of the resistor, so the margin is four
+   times larger, with the 0.15/20 um keeper and 2/2 um capacitors. READY
+   then rises once at 69, 36 and 19 ns (0.82, 0.76 and 0.78 of the settled
+   current) at slow, typical and fast, and stays high; before that it never
+   exceeds 0.32 V, at VDDA below 0.49 V. The core itself still needs about
+   60 ns past the end of the ramp at slow to reach that current, so READY
+   comes about 140 CKV cycles after the supply passes 1.08 V there (open).
+
+PFD, pump and bias power over their share (open)
+   In hand runs of the PFD, pump, amplifiers and bias block at typical with
+   the PFD comparing (P0, P1 and P8 at 2.4 GHz), the PFD drew 735 uA and
+   the rest 206 uA from VDDA, 1.13 mW against the 0.4 mW share. The PFD of
+   commit 67ebec3 drew 488 uA in the same runs (0.84 mW with the rest). The
+   increase is the P1 input path and counter, the matched clock loads, the
+   5 um loading stacks and the 4/2 um first inverters, all switching at
+   2.4 GHz or half of it. Open.
 
 Bias core in triode
    A 2.6 kOhm rppd put the beta multiplier in strong inversion with one device
