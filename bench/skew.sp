@@ -30,11 +30,13 @@ XBIAS vddd ready ipump iservo ibuffer ireplica iconv vdda 0 bias
 XVCDL ckv 0 vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vbp replica vref iconv vdda 0 vcdl
 XREPLICA replica vref vbp ireplica vdda 0 vcdl_replica_amp
 
-* real loads: the fine line with the sampler inputs on its taps, the pfd input buffers on p0 and p8
+* real loads: the fine line with the sampler inputs on its taps, the pfd input buffers on p0, p1 and p8
 XFINE p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vn vdda 0 fine_line
 XSI t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdda vddd 0 sampler_inputs
 XPR r1 p0 vdda 0 pfd_inv_in
 XPRC r2 r1 vdda 0 pfd_inv_clk
+XPG g1 p1 vdda 0 pfd_inv_in
+XPGC g2 g1 vdda 0 pfd_inv_clk
 XPF f1 p8 vdda 0 pfd_inv_in
 XPFC f2 f1 vdda 0 pfd_inv_clk
 

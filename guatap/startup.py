@@ -19,7 +19,11 @@ def origin_time(time, ramp, level):
     return time[k - 1] + fraction * (time[k] - time[k - 1])
 
 
-def line_delays(time, gate, phi0, phi8, threshold):
+def line_delays(time, gate, phi0, phi8, threshold, period=1 / 2.4e9):
+    """line delay of each edge from the last start: every P8 edge is paired with the P0 edge
+    nearest to where the previous pair's delay puts it, so an edge that one side loses does
+    not shift the pairing of all later ones; the first pair is the first P8 edge after the
+    first P0 edge, since the line starts shorter than a period"""
     gate_rises = crossings(time, gate, threshold, "rise")
     if len(gate_rises) == 0:
         return None, 0, np.zeros(0), np.zeros(0)
@@ -28,9 +32,23 @@ def line_delays(time, gate, phi0, phi8, threshold):
     entering = crossings(time, phi0, threshold, "rise")
     leaving = crossings(time, phi8, threshold, "rise")
     entering = entering[entering > ready]
-    leaving = leaving[leaving > ready]
-    pairs = min(len(entering), len(leaving))
-    return ready, len(gate_rises), entering[:pairs], leaving[:pairs] - entering[:pairs]
+    if len(entering) == 0:
+        return ready, len(gate_rises), np.zeros(0), np.zeros(0)
+    leaving = leaving[leaving > entering[0]]
+    starts = []
+    delays = []
+    delay = None
+    for at in leaving:
+        if delay is None:
+            k = 0
+        else:
+            k = int(np.argmin(np.abs(entering - (at - delay))))
+            if abs(entering[k] - (at - delay)) > period / 4 or (starts and entering[k] <= starts[-1]):
+                continue
+        delay = at - entering[k]
+        starts.append(entering[k])
+        delays.append(delay)
+    return ready, len(gate_rises), np.array(starts), np.array(delays)
 
 
 def lock_index(delays, period, window):
@@ -70,7 +88,7 @@ def startup_figures(time, ramp, gate, phi0, phi8, bias, vdd, period=1 / 2.4e9,
         raise WaveformError(f"the ramp never reaches {min(origin_level, vdd):g} V")
 
     # line delay per edge
-    ready, starts, entering, delays = line_delays(time, gate, phi0, phi8, vdd / 2)
+    ready, starts, entering, delays = line_delays(time, gate, phi0, phi8, vdd / 2, period)
     if ready is None:
         reasons.append("the gate never rises, so no edge is counted")
     else:

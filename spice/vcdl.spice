@@ -35,9 +35,8 @@ XC6 op6 on6 P6 ICONV RUNB VDDA VSS vcdl_converter
 XC7 op7 on7 P7 ICONV RUNB VDDA VSS vcdl_converter
 XC8 op8 on8 P8 ICONV RUNB VDDA VSS vcdl_converter
 
-* every converter output carries one slice input and one pfd input buffer: p1 to p7 drive a
-* slice and a pfd dummy, p8 a slice dummy and the pfd, p0 a slice and the pfd
-XD1 P1 d1 VDDA VSS vcdl_pfd_dummy
+* every converter output carries one slice input and one pfd input buffer: p0 and p1 drive a
+* slice and the pfd, p2 to p7 a slice and a pfd dummy, p8 a slice dummy and the pfd
 XD2 P2 d2 VDDA VSS vcdl_pfd_dummy
 XD3 P3 d3 VDDA VSS vcdl_pfd_dummy
 XD4 P4 d4 VDDA VSS vcdl_pfd_dummy

@@ -163,11 +163,27 @@ def test_control_figures():
 
 @pytest.mark.parametrize("overshoot", [1.25, 1.1])
 def test_longest_line(overshoot):
-    # the line starts short, overshoots once to its longest and settles
+    # the line starts short, rises 1 % of a period a cycle to its longest, and settles
+    peak = int(round((overshoot - 0.6) / 0.01))
+
     def delay(n):
-        return 0.6 * T if n < 20 else (overshoot * T if n == 60 else T)
+        if n <= peak:
+            return (0.6 + 0.01 * n) * T
+        return T + (overshoot - 1) * T * np.exp(-(n - peak) / 20)
     figures, _ = figures_of(delay)
     assert figures["line_longest_periods"] == pytest.approx(overshoot, abs=1e-3)
+
+
+def test_lost_edge_keeps_the_pairing():
+    # P0 loses one edge soon after the start; the pairs after it keep their own P8 edges
+    time, columns, entering = scenario(lambda n: T - 2e-12)
+    ramp, gate, phi0, phi8, bias = columns
+    lost = (time > entering[3] - 0.2 * T) & (time < entering[3] + 0.45 * T)
+    phi0 = np.where(lost, 0.0, phi0)
+    figures, reasons = startup_figures(time, ramp, gate, phi0, phi8, bias, vdd=1.2)
+    assert figures["line_periods"] == pytest.approx(1 - 2e-12 / T, abs=1e-4)
+    assert figures["line_longest_periods"] == pytest.approx(1 - 2e-12 / T, abs=1e-4)
+    assert figures["cycles"] == 699
 
 
 def test_main_reads_file(tmp_path, capsys):
