@@ -52,10 +52,10 @@ XCOPY vctrl copyn copyp meter 0 vcdl_vtoi
 * the run ends 250 ns in, so a lock later than about 570 cycles after the origin reads as no lock
 .tran 20p 250n
 .control
-save v(vramp) v(xpfd.run) v(p0) v(p8) v(xbias.vr) v(vctrl) i(vmeter)
+save v(vramp) v(xpfd.run) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xbias.vr) v(vctrl) i(vmeter)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vramp) v(xpfd.run) v(p0) v(p8) v(xbias.vr) v(vctrl) i(vmeter)
+wrdata startup.dat v(vramp) v(xpfd.run) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xbias.vr) v(vctrl) i(vmeter)
 .endc
 .end

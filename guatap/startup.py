@@ -19,35 +19,31 @@ def origin_time(time, ramp, level):
     return time[k - 1] + fraction * (time[k] - time[k - 1])
 
 
-def line_delays(time, gate, phi0, phi8, threshold, period=1 / 2.4e9):
-    """line delay of each edge from the last start: every P8 edge is paired with the P0 edge
-    nearest to where the previous pair's delay puts it, so an edge that one side loses does
-    not shift the pairing of all later ones; the first pair is the first P8 edge after the
-    first P0 edge, since the line starts shorter than a period"""
+def line_delays(time, gate, phases, threshold, period=1 / 2.4e9):
+    """line delay of each edge from the last start, as the sum of the eight intervals from P0
+    to P8: each P8 edge is traced back through the latest edge of every phase before it, and a
+    trace with an interval of half a period or more (a lost edge) is dropped, so every edge is
+    paired with its own P0 edge whatever the line's length"""
     gate_rises = crossings(time, gate, threshold, "rise")
     if len(gate_rises) == 0:
         return None, 0, np.zeros(0), np.zeros(0)
     # a fall of the gate empties the line, so count from the start that stays
     ready = gate_rises[-1]
-    entering = crossings(time, phi0, threshold, "rise")
-    leaving = crossings(time, phi8, threshold, "rise")
-    entering = entering[entering > ready]
-    if len(entering) == 0:
-        return ready, len(gate_rises), np.zeros(0), np.zeros(0)
-    leaving = leaving[leaving > entering[0]]
+    rises = [crossings(time, values, threshold, "rise") for values in phases]
     starts = []
     delays = []
-    delay = None
-    for at in leaving:
-        if delay is None:
-            k = 0
-        else:
-            k = int(np.argmin(np.abs(entering - (at - delay))))
-            if abs(entering[k] - (at - delay)) > period / 4 or (starts and entering[k] <= starts[-1]):
-                continue
-        delay = at - entering[k]
-        starts.append(entering[k])
-        delays.append(delay)
+    for at in rises[-1][rises[-1] > ready]:
+        edge = at
+        for earlier in reversed(rises[:-1]):
+            before = earlier[earlier < edge]
+            if len(before) == 0 or edge - before[-1] >= period / 2:
+                edge = None
+                break
+            edge = before[-1]
+        if edge is None or edge <= ready or (starts and edge <= starts[-1]):
+            continue
+        starts.append(edge)
+        delays.append(at - edge)
     return ready, len(gate_rises), np.array(starts), np.array(delays)
 
 
@@ -77,9 +73,10 @@ def settle_time(time, values, level):
     return time[k] + fraction * (time[k + 1] - time[k])
 
 
-def startup_figures(time, ramp, gate, phi0, phi8, bias, vdd, period=1 / 2.4e9,
+def startup_figures(time, ramp, gate, phases, bias, vdd, period=1 / 2.4e9,
                     window=6.5e-12, average=64, origin_level=1.08, vctrl=None, control=None):
-    """vctrl and control (the control current, A) are optional columns of the same record"""
+    """phases holds P0 to P8; vctrl and control (the control current, A) are optional columns
+    of the same record"""
     figures = {}
     reasons = []
 
@@ -88,7 +85,7 @@ def startup_figures(time, ramp, gate, phi0, phi8, bias, vdd, period=1 / 2.4e9,
         raise WaveformError(f"the ramp never reaches {min(origin_level, vdd):g} V")
 
     # line delay per edge
-    ready, starts, entering, delays = line_delays(time, gate, phi0, phi8, vdd / 2, period)
+    ready, starts, entering, delays = line_delays(time, gate, phases, vdd / 2, period)
     if ready is None:
         reasons.append("the gate never rises, so no edge is counted")
     else:
@@ -146,8 +143,7 @@ def parse(argv):
     parser.add_argument("file")
     parser.add_argument("--ramp", default="v(vramp)")
     parser.add_argument("--gate", default="v(xtdc.xpfd.run)")
-    parser.add_argument("--phi0", default="v(xtdc.xvcdl.p0)")
-    parser.add_argument("--phi8", default="v(xtdc.xvcdl.p8)")
+    parser.add_argument("--phase-pattern", default="v(p{k})", help="columns of P0 to P8")
     parser.add_argument("--bias", default="v(xtdc.xbias.vr)")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--period", type=float, default=1 / 2.4e9)
@@ -165,11 +161,12 @@ def startup(args):
     if args.vdd <= 0 or args.period <= 0 or args.average < 1:
         raise WaveformError("vdd, period and average must be positive")
     table = read_wrdata(args.file)
-    columns = [table.column(name) for name in (args.ramp, args.gate, args.phi0, args.phi8, args.bias)]
+    ramp, gate, bias = (table.column(name) for name in (args.ramp, args.gate, args.bias))
+    phases = [table.column(args.phase_pattern.format(k=k)) for k in range(9)]
     vctrl = None if args.vctrl is None else table.column(args.vctrl)
     control = None if args.control is None else table.column(args.control) * args.control_scale
     figures, reasons = startup_figures(
-        table.time, *columns, vdd=args.vdd, period=args.period, window=args.window,
+        table.time, ramp, gate, phases, bias, vdd=args.vdd, period=args.period, window=args.window,
         average=args.average, origin_level=args.origin_level, vctrl=vctrl, control=control)
     for reason in reasons:
         explain(reason)

@@ -6,8 +6,8 @@ from guatap.waveform import write_wrdata
 
 T = 1 / 2.4e9
 EDGE = 20e-12
-NAMES = ["time", "v(vramp)", "v(xtdc.xpfd.run)", "v(xtdc.xvcdl.p0)", "v(xtdc.xvcdl.p8)",
-         "v(xtdc.xbias.vr)"]
+NAMES = (["time", "v(vramp)", "v(xtdc.xpfd.run)"] + [f"v(p{k})" for k in range(9)]
+         + ["v(xtdc.xbias.vr)"])
 
 
 def pulses(rises, width, high, edge=EDGE):
@@ -27,14 +27,16 @@ def scenario(delay, vdd=1.2, ramp_time=100e-9, ramp_top=None, ready=80e-9, cycle
     end = leaving[-1] + T
     top = vdd if ramp_top is None else ramp_top
 
-    # stray pulses before the gate opens must not be paired
+    # stray pulses before the gate opens must not be paired; P1 to P7 divide each delay evenly
     stray = np.array([ready - 3 * T, ready - 2 * T])
+    inner = [pulses(entering + (leaving - entering) * k / 8, 0.45 * T, vdd) for k in range(1, 8)]
     signals = [
         (np.array([0.0, ramp_time]), np.array([0.0, top])),
         (np.array([ready - EDGE / 2, ready + EDGE / 2]), np.array([0.0, vdd if gate else 0.0])),
         # phi8 has a slower edge and a shorter pulse than phi0, so timing the wrong edge or
         # at the wrong level changes the delay
         pulses(np.concatenate(([ready - 4 * T], entering)), T / 2, vdd),
+        *inner,
         pulses(np.concatenate((stray, leaving)), 0.4 * T, vdd, 3 * EDGE),
         # a glitch above half the settled bias comes well before the real start
         (np.array([10e-9, 10.1e-9, 11e-9, 11.1e-9, bias_rise, bias_rise + 2e-9]),
@@ -45,10 +47,15 @@ def scenario(delay, vdd=1.2, ramp_time=100e-9, ramp_top=None, ready=80e-9, cycle
     return grid, columns, entering
 
 
+def split(columns):
+    """ramp, gate, the nine phases and the bias of a scenario's columns"""
+    return columns[0], columns[1], columns[2:11], columns[11]
+
+
 def figures_of(delay, **options):
     vdd = options.get("vdd", 1.2)
     time, columns, _ = scenario(delay, **options)
-    return startup_figures(time, *columns, vdd=vdd)
+    return startup_figures(time, *split(columns), vdd=vdd)
 
 
 def test_exponential_approach_locks():
@@ -100,8 +107,8 @@ def test_bias_start(bias_rise, expected):
 
 def test_bias_that_never_settles():
     time, columns, _ = scenario(lambda n: T)
-    columns[4] = np.zeros_like(time)
-    figures, reasons = startup_figures(time, *columns, vdd=1.2)
+    columns[11] = np.zeros_like(time)
+    figures, reasons = startup_figures(time, *split(columns), vdd=1.2)
     assert "bias_start_ns" not in figures
     assert any("bias" in reason for reason in reasons)
 
@@ -153,7 +160,7 @@ def control_columns(time, ready=80e-9, tau=20e-9):
 def test_control_figures():
     time, columns, _ = scenario(lambda n: T - 0.2 * T * np.exp(-n / 40))
     vctrl, meter = control_columns(time)
-    figures, reasons = startup_figures(time, *columns, vdd=1.2, vctrl=vctrl, control=meter / 2)
+    figures, reasons = startup_figures(time, *split(columns), vdd=1.2, vctrl=vctrl, control=meter / 2)
     assert reasons == []
     assert figures["vctrl_lock_v"] == pytest.approx(0.5, abs=1e-3)
     assert figures["control_start_ua"] == pytest.approx(110, abs=0.1)
@@ -177,12 +184,25 @@ def test_longest_line(overshoot):
 def test_lost_edge_keeps_the_pairing():
     # P0 loses one edge soon after the start; the pairs after it keep their own P8 edges
     time, columns, entering = scenario(lambda n: T - 2e-12)
-    ramp, gate, phi0, phi8, bias = columns
+    ramp, gate, phases, bias = split(columns)
     lost = (time > entering[3] - 0.2 * T) & (time < entering[3] + 0.45 * T)
-    phi0 = np.where(lost, 0.0, phi0)
-    figures, reasons = startup_figures(time, ramp, gate, phi0, phi8, bias, vdd=1.2)
+    phases[0] = np.where(lost, 0.0, phases[0])
+    figures, reasons = startup_figures(time, ramp, gate, phases, bias, vdd=1.2)
     assert figures["line_periods"] == pytest.approx(1 - 2e-12 / T, abs=1e-4)
     assert figures["line_longest_periods"] == pytest.approx(1 - 2e-12 / T, abs=1e-4)
+    assert figures["cycles"] == 699
+
+
+def test_first_edges_through_the_idle_line():
+    # P8 fires once as the gate opens and misses its first edge; neither shifts the pairs
+    time, columns, entering = scenario(lambda n: 0.5 * T)
+    ramp, gate, phases, bias = split(columns)
+    early = (time > entering[0] - 0.3 * T) & (time < entering[0] - 0.1 * T)
+    missing = (time > entering[0] + 0.3 * T) & (time < entering[0] + 0.9 * T)
+    phases[8] = np.where(early, 1.2, np.where(missing, 0.0, phases[8]))
+    figures, _ = startup_figures(time, ramp, gate, phases, bias, vdd=1.2)
+    assert figures["line_periods"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["line_longest_periods"] == pytest.approx(0.5, abs=1e-4)
     assert figures["cycles"] == 699
 
 
@@ -242,7 +262,7 @@ def test_bad_input_fails(tmp_path, capsys, fault):
     if fault == "missing file":
         path.unlink()
     elif fault == "missing column":
-        options = ["--bias", "v(xtdc.xbias.vbn)"]
+        options = ["--phase-pattern", "v(xtdc.p{k})"]
     elif fault == "garbled":
         lines[200] = lines[200].replace("e-", "e_", 1)
         path.write_text("".join(lines))
@@ -260,11 +280,11 @@ def test_bad_input_fails(tmp_path, capsys, fault):
 
 def test_restart_counts_from_the_last_start():
     time, columns, _ = scenario(lambda n: T - 3e-12)
-    ramp, gate, phi0, phi8, bias = columns
+    ramp, gate, phases, bias = split(columns)
     # an earlier start that the gate took back: its stray edges must not be paired
     early = (time > 80e-9 - 6 * T) & (time < 80e-9 - 1.5 * T)
     gate = np.where(early, 1.2, gate)
-    figures, _ = startup_figures(time, ramp, gate, phi0, phi8, bias, vdd=1.2)
+    figures, _ = startup_figures(time, ramp, gate, phases, bias, vdd=1.2)
     assert figures["starts"] == 2
     assert figures["ready_ns"] == pytest.approx(-10.0, abs=0.01)
     assert figures["line_periods"] == pytest.approx(1 - 3e-12 / T, abs=1e-4)
