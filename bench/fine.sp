@@ -31,7 +31,7 @@ XCKB ckv ck vdrv 0 sg13g2_buf_4
 * generated schedule once the loop has settled
 .include fine_trims.sp
 
-XTDC ckv vddd trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vctrl vdda 0 tdc_core
+XTDC ckv vddd trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 trim0 trim1 trim2 trim3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 offset0 offset1 offset2 offset3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vctrl vdda vdda vdda 0 tdc_core
 XSI t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdda vddd 0 sampler_inputs
 
 * start value of vctrl: the control voltage at which the v-to-i carries the lock current,

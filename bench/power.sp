@@ -64,19 +64,25 @@ XQ29 ql29 q29 vdrvd 0 sg13g2_inv_1
 XQ30 ql30 q30 vdrvd 0 sg13g2_inv_1
 XQ31 ql31 q31 vdrvd 0 sg13g2_inv_1
 
-XTDC ckv fref vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vctrl vdda vddd 0 tdc
+* the macro as tdc wires it, with each share of VDDA through its own meter
+VMLOOP vdda vdda_loop 0
+VMLINE vdda vdda_line 0
+VMFINE vdda vdda_fine 0
+VMSAMPLER vdda vdda_sampler 0
+XCORE ckv vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vctrl vdda_loop vdda_line vdda_fine 0 tdc_core
+XSAMPLER t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 fref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdda_sampler vddd 0 sampler
 
 * start value of vctrl: the control voltage at which the v-to-i carries the lock current,
 * found for this corner by a dc sweep of a copy of the v-to-i alone into a probe diode;
-* the converter's own vctrl is held at 0.3 v for the sweep through a resistor opened for the transient
+* the converter's own vctrl is held at 0.4 v for the sweep through a resistor opened for the transient
 IPROBE vdrv probe 72u
 XPROBE probe probe 0 0 sg13_lv_nmos w=2u l=0.5u
 XFINDER vfind vnfind vpfind vdrv 0 vcdl_vtoi
 VFIND vfind 0 0
 RHOLD vctrl hold 1e12
-VHOLD hold 0 0.3
+VHOLD hold 0 0.4
 .param vstart=0.5
-.ic v(vctrl)={vstart} v(xtdc.xcore.xpfd.ready_l)=0
+.ic v(vctrl)={vstart} v(xcore.xpfd.ready_l)=0
 
 .tran 20p 40n
 .control
@@ -91,11 +97,27 @@ echo "vctrl_start = $&vfound"
 run
 meas tran ia avg i(VA) from=15n to=40n
 meas tran id avg i(VD) from=15n to=40n
+meas tran iloop avg i(VMLOOP) from=15n to=40n
+meas tran iline avg i(VMLINE) from=15n to=40n
+meas tran ifine avg i(VMFINE) from=15n to=40n
+meas tran isampler avg i(VMSAMPLER) from=15n to=40n
 let power = -(ia*v(va)[0] + id*v(vd)[0])*1e3
 let analog = -ia*v(va)[0]*1e3
 let digital = -id*v(vd)[0]*1e3
+let line = iline*v(va)[0]*1e3
+let fine = ifine*v(va)[0]*1e3
+let sampler = (isampler*v(va)[0] - id*v(vd)[0])*1e3
+let loop = iloop*v(va)[0]*1e3
+let fine_ma = ifine*1e3
+let line_ma = iline*1e3
 echo "power_mw = $&power"
 echo "analog_mw = $&analog"
 echo "digital_mw = $&digital"
+echo "line_mw = $&line"
+echo "line_ma = $&line_ma"
+echo "fine_mw = $&fine"
+echo "fine_ma = $&fine_ma"
+echo "sampler_mw = $&sampler"
+echo "loop_mw = $&loop"
 .endc
 .end
