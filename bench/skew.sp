@@ -25,6 +25,15 @@ XCKB ckv ck vdrv 0 sg13g2_buf_4
 VSET vset 0 {vdd}
 RSET vset vctrl 1k
 
+* first guesses: where a copy of the v-to-i alone carries about the lock current and the
+* current of a line of 1.3 periods, found by a dc sweep into two probe diodes
+IPROBEL vdrv probel 72u
+XPROBEL probel probel 0 0 sg13_lv_nmos w=2u l=0.5u
+IPROBES vdrv probes 55u
+XPROBES probes probes 0 0 sg13_lv_nmos w=2u l=0.5u
+XFINDER vfind vnfind vpfind vdrv 0 vcdl_vtoi
+VFIND vfind 0 0
+
 * the line with its bias and replica, gate open
 XBIAS vddd ready ipump iservo ibuffer ireplica iconv vdda 0 bias
 XVCDL ckv 0 vctrl ready ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 vn vbp replica vref iconv vdda 0 vcdl
@@ -40,25 +49,28 @@ XPGC g2 g1 vdda 0 pfd_inv_clk
 XPF f1 p8 vdda 0 pfd_inv_in
 XPFC f2 f1 vdda 0 pfd_inv_clk
 
-* each point runs 6 ns from its own operating point and is measured over the last 3 ns. The
-* line delay is the sum of the eight intervals from p0 to p8 of one edge, averaged over three
-* edges, and each search takes at most six runs
+* each point runs 9 ns from its own operating point and is measured over the last 3 ns, once
+* the degeneration and the replica have settled. The line delay is the sum of the eight
+* intervals from p0 to p8 of one edge, averaged over three edges. Each search starts at its
+* guess, steps 20 mV, then takes secants on the inverse delay, at most four runs a target
 .control
 option noinit
 set wr_singlescale
 set wr_vecnames
-save v(ckv) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xvcdl.op0) v(xvcdl.on0) v(xvcdl.op1) v(xvcdl.on1) v(xvcdl.op2) v(xvcdl.on2) v(xvcdl.op3) v(xvcdl.on3) v(xvcdl.op4) v(xvcdl.on4) v(xvcdl.op5) v(xvcdl.on5) v(xvcdl.op6) v(xvcdl.on6) v(xvcdl.op7) v(xvcdl.on7) v(xvcdl.op8) v(xvcdl.on8) v(va)
 
 * every vector that outlives one run is made before the first, so it lives in the constant plot
 let period = 416.667e-12
 let targets = vector(2)
 let targets[0] = period
 let targets[1] = 1.3 * period
+let guesses = vector(2)
 let runs = 0
 let vsup = 0
 let half = 0
 let vnow = 0
 let vnext = 0
+let vlast = 0
+let ylast = 0
 let ynow = 0
 let line = 0
 let n = 0
@@ -75,22 +87,31 @@ let vlock = 0
 let llock = 0
 let vlong = 0
 let llong = 0
-let vhigh = 0
-let yhigh = 0
-let vlow = 0
-let ylow = 0
-let margin = 0
+let glock = 0
+let glong = 0
+
+* guesses
+dc vfind 0.2 1.32 0.005
+let gapl = v(vnfind) - v(probel)
+let gaps = v(vnfind) - v(probes)
+meas dc glock when gapl=0 cross=1
+meas dc glong when gaps=0 cross=1
+let guesses[0] = glock
+let guesses[1] = glong
+echo "vctrl_guess_lock_v = $&glock"
+echo "vctrl_guess_long_v = $&glong"
+
+save v(ckv) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xvcdl.op0) v(xvcdl.on0) v(xvcdl.op1) v(xvcdl.on1) v(xvcdl.op2) v(xvcdl.on2) v(xvcdl.op3) v(xvcdl.on3) v(xvcdl.op4) v(xvcdl.on4) v(xvcdl.op5) v(xvcdl.on5) v(xvcdl.op6) v(xvcdl.on6) v(xvcdl.op7) v(xvcdl.on7) v(xvcdl.op8) v(xvcdl.on8) v(va)
 
 * clamp
-tran 5p 6n 2.5n
+tran 5p 9n 5.5n
 let vsup = v(va)[0]
 let half = vsup / 2
-let vnow = vsup
 let line = 0
 let n = 1
 while n < 4
   let t0 = -1
-  meas tran t0 when v(p0)=half rise=$&n td=3n
+  meas tran t0 when v(p0)=half rise=$&n td=6n
   let tk = t0
   foreach k 1 2 3 4 5 6 7 8
     let tnext = -1
@@ -105,35 +126,28 @@ while n < 4
   let n = n + 1
 end
 let runs = runs + 1
-let vclamp = vnow
-let lclamp = line
-let lclamp = lclamp / period
+let vclamp = vsup
+let lclamp = line / period
 echo "vctrl_clamp_v = $&vclamp"
 echo "line_clamp_periods = $&lclamp"
 wrdata skew_clamp.dat v(ckv) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xvcdl.op0) v(xvcdl.on0) v(xvcdl.op1) v(xvcdl.on1) v(xvcdl.op2) v(xvcdl.on2) v(xvcdl.op3) v(xvcdl.on3) v(xvcdl.op4) v(xvcdl.on4) v(xvcdl.op5) v(xvcdl.on5) v(xvcdl.op6) v(xvcdl.on6) v(xvcdl.op7) v(xvcdl.on7) v(xvcdl.op8) v(xvcdl.on8)
 
-* searches: lock, then 1.3 periods. A bracket [vlow, vhigh] holds the target line between a
-* long (or stopped) and a short one; until a long line is seen vctrl steps down 0.1 V a run,
-* then regula falsi on the inverse delay, kept a tenth of the bracket inside its ends
-let vhigh = vsup
-let yhigh = 1 / (lclamp * period)
-let vlow = 0
-let ylow = 0
-let vnow = vsup / 2
+* lock, then 1.3 periods
 let which = 0
 while which < 2
   let target = targets[which]
+  let vnow = guesses[which]
   let tries = 0
   let done = 0
   while done = 0
     alter vset dc = $&vnow
-    tran 5p 6n 2.5n
+    tran 5p 9n 5.5n
     let runs = runs + 1
     let line = 0
     let n = 1
     while n < 4
       let t0 = -1
-      meas tran t0 when v(p0)=half rise=$&n td=3n
+      meas tran t0 when v(p0)=half rise=$&n td=6n
       let tk = t0
       foreach k 1 2 3 4 5 6 7 8
         let tnext = -1
@@ -150,23 +164,21 @@ while which < 2
     let ynow = 1 / line
     let tries = tries + 1
     echo "search: vctrl $&vnow V, line $&line s"
-    if abs(line - target) < 0.01 * target or tries > 5
+    if abs(line - target) < 0.01 * target or tries > 3
       let done = 1
     else
-      if line < target
-        let vhigh = vnow
-        let yhigh = ynow
+      if tries = 1
+        let vnext = vnow + 0.02
+        if line < target
+          let vnext = vnow - 0.02
+        end
       else
-        let vlow = vnow
-        let ylow = ynow
+        let vnext = vnow + (1 / target - ynow) * (vnow - vlast) / (ynow - ylast)
+        let vnext = min(max(vnext, vnow - 0.05), vnow + 0.05)
       end
-      if vlow = 0
-        let vnow = max(vnow - 0.1, 0.2)
-      else
-        let vnext = vlow + (1 / target - ylow) * (vhigh - vlow) / (yhigh - ylow)
-        let margin = 0.1 * (vhigh - vlow)
-        let vnow = min(max(vnext, vlow + margin), vhigh - margin)
-      end
+      let vlast = vnow
+      let ylast = ynow
+      let vnow = vnext
     end
   end
   if which = 0
@@ -175,15 +187,6 @@ while which < 2
     echo "vctrl_lock_v = $&vlock"
     echo "line_lock_periods = $&llock"
     wrdata skew_lock.dat v(ckv) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xvcdl.op0) v(xvcdl.on0) v(xvcdl.op1) v(xvcdl.on1) v(xvcdl.op2) v(xvcdl.on2) v(xvcdl.op3) v(xvcdl.on3) v(xvcdl.op4) v(xvcdl.on4) v(xvcdl.op5) v(xvcdl.on5) v(xvcdl.op6) v(xvcdl.on6) v(xvcdl.op7) v(xvcdl.on7) v(xvcdl.op8) v(xvcdl.on8)
-    if line < 1.3 * period
-      let vhigh = vnow
-      let yhigh = ynow
-    end
-    if ylow > 1 / (1.3 * period)
-      let vlow = 0
-      let ylow = 0
-    end
-    let vnow = vnow - 0.05
   else
     let vlong = vnow
     let llong = line / period
