@@ -16,9 +16,15 @@ X7 P7 TRIM28 TRIM29 TRIM30 TRIM31 OFFSET28 OFFSET29 OFFSET30 OFFSET31 T28 T29 T3
 * overdrive leaves a series switch no headroom at ss, 1.08 V, -40 C.
 .subckt fine_slice A TR0 TR1 TR2 TR3 OF0 OF1 OF2 OF3 T0 T1 T2 T3 VN VDDA VSS
 
+* input buffer, small first inverter so that every converter output sees the same light load
+XAP a1 A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u  $ the converter driver's load, as planned for the line
+XAN a1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XAP2 a2 a1 VDDA VDDA sg13_lv_pmos w=1.6u l=0.13u  $ taper of about 2.7 towards the input stage
+XAN2 a2 a1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+
 * input stage with the offset bank
-XIP o A VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u  $ resets o within half a period at ss, 1.08 v
-XIN o A no VSS sg13_lv_nmos w=1.2u l=0.13u  $ keeps the starving device in saturation down to 0.4 v
+XIP o a2 VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u  $ resets o within half a period at ss, 1.08 v
+XIN o a2 no VSS sg13_lv_nmos w=1.2u l=0.13u  $ keeps the starving device in saturation down to 0.4 v
 XIS no VN VSS VSS sg13_lv_nmos w=4.2u l=0.5u ng=2  $ 2.1 times the vn diode, 1.7 ps per offset step
 XKO o OF0 OF1 OF2 OF3 VSS fine_bank
 

@@ -169,21 +169,16 @@ XMP Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends vcdl_inverter
 
-* copy of a slice's input stage with its offset bank at code 8 and its buffer, for the slice
-* that p8 does not drive; fine_slice in the fine line holds the real one
+* copy of a slice's input buffer with the input stage it drives, for the slice that p8 does
+* not drive; fine_slice in the fine line holds the real one
 .subckt vcdl_input_dummy A VN VDDA VSS
-XIP o A VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u
-XIN o A no VSS sg13_lv_nmos w=1.2u l=0.13u
+XAP a1 A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XAN a1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XAP2 a2 a1 VDDA VDDA sg13_lv_pmos w=1.6u l=0.13u
+XAN2 a2 a1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XIP o a2 VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u
+XIN o a2 no VSS sg13_lv_nmos w=1.2u l=0.13u
 XIS no VN VSS VSS sg13_lv_nmos w=4.2u l=0.5u ng=2
-XCON con o con VSS sg13_lv_nmos w=0.15u l=0.22u m=8
-XSON con VDDA VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=8
-XCOFF coff o coff VSS sg13_lv_nmos w=0.15u l=0.22u m=7
-XSOFF coff VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=7
-XBP b o VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
-XBN b o VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-Cw_b b VSS 1f
-XEP VDDA b VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u m=4
-XEN VSS b VSS VSS sg13_lv_nmos w=1.2u l=0.13u m=4
 .ends vcdl_input_dummy
 
 * copy of the pfd's input buffer

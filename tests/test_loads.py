@@ -26,20 +26,17 @@ def devices(path, subckt):
     return found
 
 
-def test_slice_dummy_copies_the_input_stage():
+def test_slice_dummy_copies_the_input_buffer():
     real = devices("fine_line.spice", "fine_slice")
     dummy = devices("vcdl.spice", "vcdl_input_dummy")
-    for name in ("XIP", "XIN", "XIS", "XBP", "XBN"):
+    for name in ("XAP", "XAN", "XAP2", "XAN2", "XIP", "XIN", "XIS"):
         assert dummy[name] == real[name], name
 
 
-def test_slice_dummy_bank_at_code_eight():
-    step = devices("fine_line.spice", "fine_step")
-    dummy = devices("vcdl.spice", "vcdl_input_dummy")
-    for capacitor, switch, count in (("XCON", "XSON", "8"), ("XCOFF", "XSOFF", "7")):
-        assert dummy[capacitor][:3] == step["XC"][:3]
-        assert dummy[switch][:3] == step["XS"][:3]
-        assert dummy[capacitor][3] == dummy[switch][3] == count
+def test_slice_dummy_holds_nothing_the_slice_lacks():
+    real = devices("fine_line.spice", "fine_slice")
+    for name, device in devices("vcdl.spice", "vcdl_input_dummy").items():
+        assert real.get(name) == device, name
 
 
 def test_pfd_dummy_copies_the_pfd_input():
