@@ -23,9 +23,11 @@ def edge_times(time, ref, taps, threshold, ref_edge="rise"):
 
 
 def window_delays(references, edges, period, start, end):
-    """mean delay of every tap after the reference edges in [start, end), or None"""
+    """mean delay of every tap after its reference edge, over the reference edges whose 32 taps
+    all cross in [start, end), or None. The reference itself may come before start: the codes
+    move only the taps, and a slice's taps trail P0 by up to a period and a half."""
     rows = []
-    for reference in references[(references >= start) & (references < end)]:
+    for reference in references[(references >= start - 2 * period) & (references < end)]:
         later = edges[0][edges[0] > reference]
         if len(later) == 0:
             continue

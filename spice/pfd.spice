@@ -62,13 +62,14 @@ XGD1 go_1d go_1 VDDA VSS pfd_inv
 XGD2 go_1dd go_1d VDDA VSS pfd_inv
 XGD3 sample go_1dd VDDA VSS pfd_inv
 XGS sample go_fb arm in_range VDDA VSS pfd_flop
-XGI guard in_range VDDA VSS pfd_inv
 
 * flip-flops, and a reset taken straight from the outputs. arm gates both flip-flops' firing
-* stacks; the reference side also loads only after arm, so it skips the arming edge, while the
-* feedback side loads all along and needs only arm high by the next p8 edge
+* stacks; the reference side also loads only after arm, so it skips the arming edge. the
+* feedback side loads only after arm too: near lock, p8 of the edge before the arming one is
+* still high when arm rises, and a flip-flop loaded before that would fire on it
 XFR clk_ref arm arm_b skip_ref rst_b qu VDDA VSS pfd_dff_skip
-XFF clk_fb arm guard skip_fb rst_b qd VDDA VSS pfd_dff_skip
+XFF clk_fb arm ff_enb skip_fb rst_b qd VDDA VSS pfd_dff_skip
+XFE ff_enb arm in_range VDDA VSS pfd_nand2
 XRA rst_b up_i dn_i VDDA VSS pfd_nand2
 
 * outputs to the charge pump, one inverter more on the dn side. each vctrl-side switch (upb, dn)

@@ -17,9 +17,9 @@ PS = 1e-12
 NAMES = ["time", "v(xtdc.p0)", "v(xtdc.p8)"] + [f"v(t{j})" for j in range(32)]
 
 
-def tap_model(code, offset_code, step=None, error=None, offset=None, offset_trim=None):
+def tap_model(code, offset_code, step=None, error=None, offset=None, offset_trim=None, base=80e-12):
     """tap delays after the reference edge: slice i has its own step, span error, offset and
-    offset trim step"""
+    offset trim step, behind a delay common to every tap"""
     step = np.full(8, T / 32) if step is None else np.asarray(step)
     error = np.zeros(8) if error is None else np.asarray(error)
     offset = np.zeros(8) if offset is None else np.asarray(offset)
@@ -27,7 +27,7 @@ def tap_model(code, offset_code, step=None, error=None, offset=None, offset_trim
     delays = np.zeros(32)
     for i in range(8):
         shift = offset[i] + offset_trim[i] * (offset_code - 8)
-        delays[4 * i:4 * i + 4] = 80e-12 + i * T / 8 + shift + np.arange(4) * step[i]
+        delays[4 * i:4 * i + 4] = base + i * T / 8 + shift + np.arange(4) * step[i]
         delays[4 * i + 3] += error[i] + TRIM * (code - 8)
     return delays
 
@@ -53,11 +53,14 @@ def waveforms(windows=FINE_WINDOWS, duty=0.4, line_error=0.0, low=0.0, high=VDD,
     ref = []
     phi8 = []
     taps = [[] for _ in range(32)]
+    nominal = tap_model(8, 8, base=model.get("base", 80e-12))
     for reference in references:
-        c = min(max(int((reference - START) // DWELL), 0), len(windows) - 1)
         ref += [(reference, VDD), (reference + T / 2, 0.0)]
         phi8 += [(reference + T + line_error, VDD), (reference + T + line_error + 0.45 * T, 0.0)]
-        for j, delay in enumerate(tap_model(*windows[c], **model)):
+        # each tap takes the codes of the window it crosses in
+        for j in range(32):
+            c = min(max(int((reference + nominal[j] - START) // DWELL), 0), len(windows) - 1)
+            delay = tap_model(*windows[c], **model)[j]
             taps[j] += [(reference + delay, high), (reference + delay + duty * T, low)]
     # taps fall three times slower than they rise, so a wrong threshold moves their timing
     signals = [pwl(ref, 0.0), pwl(phi8, 0.0, 2 * EDGE)] + [pwl(edges, low, 3 * EDGE) for edges in taps]
@@ -212,6 +215,17 @@ def test_main_reads_file(tmp_path, capsys):
     expected = (80e-12 + T / 8 + np.arange(4) * T / 32) / PS
     expected[3] += 0.5
     assert [float(value) for value in delays] == pytest.approx(expected, abs=0.05)
+
+
+def test_taps_late_after_their_reference(tmp_path, capsys):
+    # the taps trail P0 by 300 to 730 ps, so the reference edges of a window's whole rows
+    # come before the window opens
+    path = write_case(tmp_path / "fine.raw", error=np.array([0.5] * 8) * PS, base=300e-12)
+    code, figures, _ = run_main(capsys, path)
+    assert code == 0
+    assert figures["step_mean_ps"] == pytest.approx(13.0208 + 0.5 / 3, abs=0.01)
+    assert figures["trim_reach_ps"] == pytest.approx(7.5 * 1.7, abs=0.01)
+    assert figures["offset_trim_reach_ps"] == pytest.approx(7.5 * 1.6, abs=0.01)
 
 
 @pytest.mark.parametrize("line_error", [8 * PS, -8 * PS])
