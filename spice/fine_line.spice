@@ -25,12 +25,12 @@ XAN2 a2 a1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 * input stage with the offset bank
 XIP o a2 VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u  $ resets o within half a period at ss, 1.08 v
 XIN o a2 no VSS sg13_lv_nmos w=1.2u l=0.13u  $ keeps the starving device in saturation down to 0.4 v
-XIS no VN VSS VSS sg13_lv_nmos w=4.2u l=0.5u ng=2  $ 2.1 times the vn diode, 1.7 ps per offset step
-XKO o OF0 OF1 OF2 OF3 VSS fine_bank
+XIS no VN VSS VSS sg13_lv_nmos w=4.2u l=0.5u ng=2  $ 2.1 times the vn diode, sets the offset step with the bank's cells
+XKO o OF0 OF1 OF2 OF3 VSS fine_offset_bank
 
 * buffer to the element switches
-XBP b o VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
-XBN b o VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XBP b o VDDA VDDA sg13_lv_pmos w=1.6u l=0.13u  $ four light elements, about 9 fF with wire
+XBN b o VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 Cw_b b VSS 1f  $ wire to four elements, estimate
 
 * elements
@@ -44,9 +44,11 @@ XU1 n1 VDDA VSS fine_unit
 XU2 n2 VDDA VSS fine_unit
 XU3 n2 VDDA VSS fine_unit
 
-* node 3 fixed load, three units less 7.5 trim steps and less the bank with every step off
-XF3N VSS n3 VSS VSS sg13_lv_nmos w=0.24u l=0.15u  $ set by simulation for a 39 ps span at code 7.5
-XF3P VDDA n3 VDDA VDDA sg13_lv_pmos w=0.24u l=0.15u
+* Nodes 0 to 2 carry a small nmos load that node 3 lacks. With every cell off, the trim bank alone
+* already loads node 3 like about two units, so the span is centred by loading the other nodes.
+XF0 VSS n0 VSS VSS sg13_lv_nmos w=0.15u l=0.18u  $ set by simulation for a 39 ps span at code 8
+XF1 VSS n1 VSS VSS sg13_lv_nmos w=0.15u l=0.18u
+XF2 VSS n2 VSS VSS sg13_lv_nmos w=0.15u l=0.18u
 XK n3 TR0 TR1 TR2 TR3 VSS fine_bank
 
 * taps
@@ -63,21 +65,21 @@ Cw_t3 T3 VSS 1f
 .ends fine_slice
 
 .subckt fine_element A Y VN VDDA VSS
-XMP Y A VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u  $ plain reset, restores node 3 at code 15 within the low half of P
-XMN Y A ns VSS sg13_lv_nmos w=1.2u l=0.13u  $ keeps the starving device in saturation down to 0.4 v
-XMS ns VN VSS VSS sg13_lv_nmos w=4.2u l=0.5u ng=2  $ 2.1 times the vn diode, 2.1 um2 for the tap mismatch budget
+XMP Y A VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u  $ plain reset, restores node 3 at code 15 within the low half of P
+XMN Y A ns VSS sg13_lv_nmos w=1u l=0.13u  $ keeps the starving device in saturation down to 0.4 v
+XMS ns VN VSS VSS sg13_lv_nmos w=3.5u l=0.5u ng=2  $ 1.75 times the vn diode, the least current whose trim cells still fit under three units
 .ends fine_element
 
 * drives the sampler input
 .subckt fine_tap Y A VDDA VSS
-XMP Y A VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u  $ sampler input and wire, about 4.5 ff
-XMN Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMP Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u  $ sampler input and wire, about 4.5 ff
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends fine_tap
 
 * unit load, equal gate charge on both devices
 .subckt fine_unit Y VDDA VSS
-XMN VSS Y VSS VSS sg13_lv_nmos w=0.34u l=0.25u  $ 13 ps at 2.1 times the control current
-XMP VDDA Y VDDA VDDA sg13_lv_pmos w=0.34u l=0.25u
+XMN VSS Y VSS VSS sg13_lv_nmos w=0.3u l=0.215u  $ 13 ps at 1.75 times the control current
+XMP VDDA Y VDDA VDDA sg13_lv_pmos w=0.3u l=0.215u
 .ends fine_unit
 
 * binary bank, bit b is 2^b step cells
@@ -91,6 +93,19 @@ X3 Y E3 VSS fine_step n=8
 * Step cell: an nmos gate capacitor whose channel is switched to VSS. Every timed node falls from
 * VDDA, and the gate stays inverted down to the tap's threshold, so no pmos half is needed.
 .subckt fine_step Y E VSS n=1
-XC c Y c VSS sg13_lv_nmos w=0.15u l=0.22u m={n}  $ off state is 40 % of on, so 15 steps fit under three units
+XC c Y c VSS sg13_lv_nmos w=0.15u l=0.21u m={n}  $ 1.75 ps a step at the elements' current
 XS c E VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={n}  $ a few ps with the cell, well under the 60 ps node edge
 .ends fine_step
+
+* offset bank, the same cells with a longer gate for the input stage's larger current
+.subckt fine_offset_bank Y E0 E1 E2 E3 VSS
+X0 Y E0 VSS fine_offset_step n=1
+X1 Y E1 VSS fine_offset_step n=2
+X2 Y E2 VSS fine_offset_step n=4
+X3 Y E3 VSS fine_offset_step n=8
+.ends fine_offset_bank
+
+.subckt fine_offset_step Y E VSS n=1
+XC c Y c VSS sg13_lv_nmos w=0.15u l=0.25u m={n}  $ 1.8 ps a step on o, so seven steps above code 8 reach 12 ps
+XS c E VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={n}
+.ends fine_offset_step
