@@ -29,7 +29,7 @@ XIS no VN VSS VSS sg13_lv_nmos w=4.2u l=0.5u ng=2  $ 2.1 times the vn diode, set
 XKO o OF0 OF1 OF2 OF3 VSS fine_offset_bank
 
 * buffer to the element switches
-XBP b o VDDA VDDA sg13_lv_pmos w=1.6u l=0.13u  $ four light elements, about 9 fF with wire
+XBP b o VDDA VDDA sg13_lv_pmos w=1.6u l=0.13u  $ four elements of 1.8 um gate each and the wire
 XBN b o VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 Cw_b b VSS 1f  $ wire to four elements, estimate
 
@@ -65,7 +65,7 @@ Cw_t3 T3 VSS 1f
 .ends fine_slice
 
 .subckt fine_element A Y VN VDDA VSS
-XMP Y A VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u  $ plain reset, restores node 3 at code 15 within the low half of P
+XMP Y A VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u  $ plain reset, light on b
 XMN Y A ns VSS sg13_lv_nmos w=1u l=0.13u  $ keeps the starving device in saturation down to 0.4 v
 XMS ns VN VSS VSS sg13_lv_nmos w=3.5u l=0.5u ng=2  $ 1.75 times the vn diode, the least current whose trim cells still fit under three units
 .ends fine_element
