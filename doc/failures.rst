@@ -930,8 +930,32 @@ Converter bench search on a stopped line
    as a stopped line, the bracket is halved while its slow end is one, the
    closest point tried is kept, and the settled window starts at 4 ns.
 
+First comparison fired on the wrong edge near lock
+   In the fine bench at typical (signoff sim, VCTRL started at 0.4779 V)
+   VCTRL fell 20 mV in one step 8 ns in, and the line was 22 ps long at
+   14 ns and still 7 ps long at 24 ns, so the fine bench read 20.9 ps of
+   line error (7.0 ps mean) over its window and gave no step. Cause: the
+   feedback flip-flop was loaded before arm rose, and near lock the P8 edge
+   of the CKV edge before the arming one is still high when arm rises
+   95 ps after P0, so the flip-flop fired on it and the pump ran DN for
+   about 320 ps (hand run with the PFD's nodes saved). From a cold start
+   the line is short and that P8 edge has fallen, so the start-up bench
+   never showed it. Fix: the feedback flip-flop's load enable is the NAND of
+   arm and the guard's in-range flag, so it loads only after arm. The fine
+   bench at typical then read 2.58 ps of line error (-1.62 ps mean).
+
 Measurement scripts
 -------------------
+
+Taps past the window of their reference edge
+   With the slice's two-inverter input buffer the taps trail P0 by 300 to
+   730 ps, and the fine script took only reference edges inside a window,
+   so a 1.25 ns window with 0.4 ns of settling held no reference whose 32
+   taps all crossed inside it, and the typical run gave no tap delay at any
+   code. Fix: a row counts wherever its 32 taps cross inside the window,
+   including a reference edge up to two periods before it, because the codes
+   move only the taps. A test puts the taps 300 ps behind P0.
+
 
 Start-up edges paired across a restart
    The start-up script paired φ0 and φ8 edges from the first rise of the run

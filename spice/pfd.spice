@@ -28,6 +28,16 @@ XBF2 clk_fb f1 VDDA VSS pfd_inv_clk
 XBG1 g1 P1 VDDA VSS pfd_inv_in
 XBG2 clk_1 g1 VDDA VSS pfd_inv_clk
 
+* the flip-flops and counters take the clocks two gates after the arming cell does, so arm is up
+* before p8 of the arming edge reaches them even on the shortest line (0.56 periods at ss, -40 c,
+* where arm trails clk_ref by about 230 ps), and still after p8 of the edge before it near lock
+XBR3 r3 clk_ref VDDA VSS pfd_inv
+XBR4 clk_ref_d r3 VDDA VSS pfd_inv_clk
+XBF3 f3 clk_fb VDDA VSS pfd_inv
+XBF4 clk_fb_d f3 VDDA VSS pfd_inv_clk
+XBG3 g3 clk_1 VDDA VSS pfd_inv
+XBG4 clk_1_d g3 VDDA VSS pfd_inv_clk
+
 * clock loads: clk_fb carries the arming cell's clock gates that clk_ref drives, plus 1 um of nmos
 * that delays p8 by a few ps, because the loop settles the line about 5 ps longer than the pfd and
 * pump null with vctrl held; clk_1 as clk_fb
@@ -43,8 +53,8 @@ XARMI arm arm_b VDDA VSS pfd_inv_out
 
 * every second edge on each side: the pfd needs longer than the shortest line delay to
 * re-arm, so a flip-flop may load only in the low phase after an edge that it skipped
-XTR clk_ref go_ref arm go_ref VDDA VSS pfd_flop
-XTF clk_fb go_fb arm go_fb VDDA VSS pfd_flop
+XTR clk_ref_d go_ref arm go_ref VDDA VSS pfd_flop
+XTF clk_fb_d go_fb arm go_fb VDDA VSS pfd_flop
 XGR skip_ref go_ref VDDA VSS pfd_inv
 XGF skip_fb go_fb VDDA VSS pfd_inv
 XDRP VDDA go_ref VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ as the guard's sampler on go_fb
@@ -57,7 +67,7 @@ XDRN VSS go_ref VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * periods (8/7 is 1.14), and blocks the feedback flip-flop's loading, so up stays on
 XA1 arm_d arm VDDA VSS pfd_inv
 XA2 arm_1 arm_d VDDA VSS pfd_inv
-XTG clk_1 go_1 arm_1 go_1 VDDA VSS pfd_flop
+XTG clk_1_d go_1 arm_1 go_1 VDDA VSS pfd_flop
 XGD1 go_1d go_1 VDDA VSS pfd_inv
 XGD2 go_1dd go_1d VDDA VSS pfd_inv
 XGD3 sample go_1dd VDDA VSS pfd_inv
@@ -67,8 +77,8 @@ XGS sample go_fb arm in_range VDDA VSS pfd_flop
 * stacks; the reference side also loads only after arm, so it skips the arming edge. the
 * feedback side loads only after arm too: near lock, p8 of the edge before the arming one is
 * still high when arm rises, and a flip-flop loaded before that would fire on it
-XFR clk_ref arm arm_b skip_ref rst_b qu VDDA VSS pfd_dff_skip
-XFF clk_fb arm ff_enb skip_fb rst_b qd VDDA VSS pfd_dff_skip
+XFR clk_ref_d arm arm_b skip_ref rst_b qu VDDA VSS pfd_dff_skip
+XFF clk_fb_d arm ff_enb skip_fb rst_b qd VDDA VSS pfd_dff_skip
 XFE ff_enb arm in_range VDDA VSS pfd_nand2
 XRA rst_b up_i dn_i VDDA VSS pfd_nand2
 
