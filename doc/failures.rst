@@ -944,6 +944,23 @@ First comparison fired on the wrong edge near lock
    arm and the guard's in-range flag, so it loads only after arm. The fine
    bench at typical then read 2.58 ps of line error (-1.62 ps mean).
 
+Guard and first comparison on the shortest line at slow
+   In the sign-off run of commit 088eb12 the ready bench at slow pulled
+   VCTRL by 2.3 mV at the first phase (limit 20 mV), and a hand run of its
+   deck with the lighter slice input read 12.9 mV. At ss, -40 C the line at
+   the clamp is 0.56 periods (243 ps) long, while arm rose 326 ps after the
+   arming P0 edge, so the go_fb counter and the feedback flip-flop missed
+   P8 of the arming edge, the guard read the line as too long and held UP
+   with VCTRL at the clamp (hand run, 25 ns). Fix: the flip-flops and the
+   three counters take their clocks through two more inverters than the
+   arming cell (about 110 ps at slow), so arm comes before P8 of the arming
+   edge on the shortest line and after P8 of the edge before it near lock.
+   The same hand run then pulled VCTRL by 102 mV and the guard stayed in
+   range. The first comparison still pairs P0 of the arming edge's
+   successor with P8 one edge later (one UP pulse of 640 ps while VCTRL sits
+   at the clamp); every later one pairs correctly. Open for that first
+   pulse.
+
 Measurement scripts
 -------------------
 
