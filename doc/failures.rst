@@ -774,6 +774,18 @@ Converters starved at the start
 Charge pump, amplifier and bias
 -------------------------------
 
+READY and the start gate floating on a cold ramp at slow
+   In the sign-off run of commit 088eb12 the start-up bench at slow counted
+   two starts. In a hand run of its first 12 ns at ss, -40 C, with the bias
+   core still off, sense rose with VDDA to about 0.37 of it and senseb to
+   0.6, because the MOS capacitors that should hold them (2/2 um) are in
+   depletion below threshold. READY followed at about 0.6 of VDDA, and the
+   PFD's run node reached 0.571 V at 9 ns (VDDA 0.97 V), which the script
+   counts as a start. Fix: MIM capacitors of about 55 fF hold sense to VSS,
+   senseb to VDDA and READY to VSS. In the same hand run READY then stayed
+   under 0.072 V and run under 0.463 V during the ramp, and run fell to
+   zero at 7 ns.
+
 Servo amplifier offset
    The NMOS output mirror in weak inversion sat at 0.27 V on its diode and
    0.55 to 0.8 V on its output, so drain-induced barrier lowering gave 12 to

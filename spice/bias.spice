@@ -34,11 +34,12 @@ XMI1N senseb sense VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * hysteresis, and a power-up state of not ready
 XMKP sense senseb VDDA VDDA sg13_lv_pmos w=0.15u l=20u ng=1 m=1 $ weak keeper both ways, ready does not dip once it has risen
 XMKN sense senseb VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 m=1
-XMCS VSS sense VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1 $ sense held to vss and senseb to vdda while the ramp is too low to drive them
-XMCB VDDA senseb VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 m=1
+XCS sense VSS cap_cmim w=6u l=6u $ about 55 ff, holds sense near vss while the ramp is too low to drive it
+XCSB VDDA senseb cap_cmim w=6u l=6u $ and senseb near vdda; mos capacitors lose most of their value below threshold
 
 XMI2P READY senseb VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ drives the start logic and the clamps
 XMI2N READY senseb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XCR READY VSS cap_cmim w=6u l=6u $ holds ready low on a cold ramp, before its inverter can
 
 * outputs, 5 ua per unit at typical
 XMOP IPUMP pgate VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=8 $ pump current, 40 ua: loop gain about 0.02 per cycle with 0.5 pf
