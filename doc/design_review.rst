@@ -6,7 +6,9 @@ working concrete cases through it. The table keeps each failing case, its
 severity, the fix taken (or the reason for none) and the run that covers it.
 Rows 1 to 12 come from that review, rows 13 to 15 from a second reading of the
 plan, and rows 16 to 19 from simulation of the first transistor cut, which
-changed parts of the plan and so are entered here as well.
+changed parts of the plan and so are entered here as well. Rows 20 to 30 come
+from the review of the first transistor cut, and rows 31 to 42 from the
+review of the first current-mode cut and of the plan revised after it.
 
 Runs named below are benches of ``signoff/guatap.toml`` at the typical, slow
 and fast corners unless a corner is given.
@@ -317,3 +319,103 @@ whose covering run does not pass yet; ``signoff/pending`` holds the rows.
      - high
      - Converter inputs of 1.5/0.13 um; the line locks near 80 uA.
      - stage_fastest; startup
+   * - 31
+     - The AC-coupled converters took 204 to 270 ps and lost edges at slow
+       about 30 mV below the lock point.
+     - high
+     - A DC-coupled converter: the on side of the pair feeds a PMOS mirror that
+       meets the op side on one node, one inverter drives P, the tail is six
+       long devices on ICONV from the bias block's reference, and a device on
+       RUNB keeps P low while the line is idle. Eight topologies were tried
+       first (design failures). Open where the skew bench still loses edges or
+       misses the delay and duty rows.
+     - skew bench rows skew_edges, skew_converter_delay, skew_duty_low and
+       skew_duty_high at every corner; converter bench; startup at slow
+   * - 32
+     - At slow the stages lost their swing at 64 ps a stage, so the line worked
+       only from about 30 mV below the lock point to the clamp.
+     - high
+     - Open. The working-range guard (row 41) bounds the line at 8/7 of a
+       period during acquisition; the stages do not yet hold their swing to 1.3
+       periods at any corner.
+     - skew bench at its 1.3-period point at every corner; startup lock_time
+       and fundamental_lock at slow
+   * - 33
+     - The fine bench reported slow and fast figures with the loop short of one
+       period.
+     - high
+     - The fine bench prints the line's error against one period over its
+       measuring window and gives no step or span figure when it exceeds 6.5
+       ps. A first comparison that fired on the wrong P8 edge near lock left a
+       20 mV kick on VCTRL; the feedback flip-flop now loads only after arm.
+     - fine bench line_error_ps at every corner; tests/test_fine.py with an
+       unlocked record
+   * - 34
+     - The untrimmed fine step sat at 14.2 ps, so slice-boundary steps shrank
+       and codes went missing.
+     - high
+     - Elements at 1.75 times the control current with smaller units, and light
+       loads on nodes 0 to 2 that centre the span at code 8. Open at fast,
+       where the step is about 15% short.
+     - fine_step_mean at every corner; codes_typical; monotonic at typical
+   * - 35
+     - The fine line drew 2.8 mA, so the macro drew 7.47 mW against 6 mW.
+     - high
+     - Open. The fine line is down to about 2.1 mA at typical; its input buffer
+       and the taps into the sampler take about 100 uA of a slice's 162 uA
+       share.
+     - power at typical with the shares printed
+   * - 36
+     - P8's slice dummy was larger than a slice input.
+     - medium
+     - Every dummy is an exact copy: the slice input is a 0.6/0.3 um inverter
+       and a 1.6/0.8 um inverter before the input stage, and P8 carries a copy
+       of both with the input stage's gates; P2 to P7 carry copies of the PFD's
+       input buffer.
+     - tests/test_loads.py; skew bench converter delays
+   * - 37
+     - The fine line's switching rippled the coarse tails' bias.
+     - medium
+     - The control current is mirrored into separate diodes with their own
+       decoupling for the coarse tails and for the fine line's VN.
+     - skew bench interval_spread_ps with the fine line as load
+   * - 38
+     - CI took 405 CPU-minutes.
+     - high
+     - A budget per bench and a timed whole run (row 42).
+     - the README's record of a whole run
+   * - 39
+     - The converter's input pair at the measured phase slope gives about 2.7
+       ps of timing sigma, not 1.5 ps.
+     - high
+     - Budgeted at its measured value; the slice shift it causes is taken out
+       by the offset trim (row 40). The mismatch runs that hold it belong to
+       the next stage of work.
+     - the skew bench's 20 slow samples and the offset trim's margin row, both
+       not built yet (pending)
+   * - 40
+     - The coarse line's own mismatch was not budgeted, and a span trim alone
+       cannot reach 0.5 LSB.
+     - high
+     - A 4-bit offset trim on each slice's input stage, port OFFSET[31:0],
+       reset code 8, printed by the fine bench beside the span trim. The
+       mismatch runs that hold its margin belong to the next stage of work.
+     - fine bench offset_trim_step_ps and offset_trim_reach_ps; the offset
+       trim's margin row and dnl_trimmed, not built yet (pending)
+   * - 41
+     - No current floor fits the working range at every corner.
+     - high
+     - No floor. The PFD's guard holds UP whenever P8 of one CKV edge arrives
+       after P1 of the next, which bounds the line near 8/7 of a period; the
+       start-up bench prints the longest line seen during acquisition.
+     - startup line_longest_periods at every corner; skew bench at the
+       1.3-period point
+   * - 42
+     - The CI budget could not hold the specification's own benches, and the
+       convert bench ran one conversion every three CKV cycles.
+     - high
+     - The convert bench runs one conversion every six CKV cycles, convert and
+       fine start from a VCTRL found by a DC sweep of a V-to-I copy, and the
+       README records the wall and user time of a whole run with each bench's
+       share. The specification's 30-minute aim is not met.
+     - the README's record of a whole run
