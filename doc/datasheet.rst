@@ -11,9 +11,10 @@ each rising FREF edge 32 StrongARM flip-flops store the taps, and the word Q
 shows the converter's code as the position of its single ones-to-zeros
 boundary.
 
-This is the second transistor cut, with the current-mode coarse line. No
-block is drawn, the Python model and the calibration logic are not built, and
-the rows that are still missed are listed under Limitations.
+This is the second transistor cut, with the current-mode coarse line and
+DC-coupled converters. No block is drawn, the Python model and the calibration
+logic are not built, and the rows that are still missed are listed under
+Limitations.
 
 Ports
 -----
@@ -50,6 +51,12 @@ Ports
      - 4 bits for each coarse interval, TRIM[4i+3:4i] for interval i, static
        during conversion. Code 8 is the untrimmed state, and each code step
        lengthens the interval's fine span (tap 0 to tap 3).
+   * - OFFSET[31:0]
+     - in
+     - VDDD
+     - 4 bits for each slice, OFFSET[4i+3:4i] for slice i, static during
+       conversion. Code 8 is the untrimmed state, and each code step delays
+       all four taps of the slice by about 1.7 ps.
    * - Q[31:0]
      - out
      - VDDD
@@ -70,7 +77,9 @@ the CKV gate in front of stage 0 opens between two CKV pulses and the first
 edge enters an empty line whole. The PFD's feedback flip-flop takes φ8 from the
 first edge on and its reference flip-flop takes φ0 from the second, so φ8 of
 edge n is always compared with φ0 of edge n+1 and the loop cannot settle on two
-periods.
+periods. While the loop acquires, a guard holds UP whenever φ8 of one edge
+arrives after φ1 of the next, so the line never grows much beyond 8/7 of a
+period.
 
 The taps are numbered from φ0: tap 4i+k is element k of interval i. An ideal
 word is a circular run of 16 ones and 16 zeros. As the FREF edge moves later
@@ -89,11 +98,18 @@ Trim
 ----
 
 Each interval's fine span is set by a 4-bit bank of binary-weighted step
-cells on element 3. A step cell is an NMOS and a PMOS gate capacitor, each
-switched on its channel side to the rail that inverts it. Element 3 carries three units less half the
-trim range, so the range is centred on code 7.5 and the 16 codes move the span
-both ways. The production trim procedure needs the calibration logic, which is
-not built yet, and is not given here.
+cells on element 3. A step cell is an NMOS gate capacitor whose channel is
+switched to VSS, and every timed node of a slice falls from VDDA, so the gate
+stays inverted down to the tap's threshold. With every cell off the bank
+loads element 3 like about two units, so code 8 gives three units and the 16
+codes move the span both ways, by about 1.9 ps a code at typical.
+
+Each slice also carries a 4-bit offset bank of the same kind on its input
+stage, which moves the slice's four taps together. It takes out the shift
+that the coarse line's, the converter's and the slice buffer's mismatch give
+a whole slice, which the span trim can only split between two bins. The
+production trim procedure needs the calibration logic, which is not built
+yet, and is not given here.
 
 Results
 -------
