@@ -973,6 +973,16 @@ Guard and first comparison on the shortest line at slow
    at the clamp); every later one pairs correctly. Open for that first
    pulse.
 
+Line wander during the conversion sweep (open)
+   In the convert bench at typical (signoff sim of commit 05042dd's
+   netlists, VCTRL started at 0.4779 V), the line error against one period
+   stayed within 3 ps until the first FREF edge at 35 ns and then wandered
+   between -1 and -12 ps (-14.2 ps worst, -4.3 ps mean) over the sweep, the
+   largest from 156 to 171 ns, so the bench gave no code figure. The fine
+   bench, with the same loop and the sampler's inputs but no FREF, held
+   2.4 ps. The sampler's 32 local tap inverters sit on VDDA and its clock
+   tree on VDDD; which path moves the line is not found yet.
+
 Measurement scripts
 -------------------
 
