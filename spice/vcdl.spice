@@ -49,7 +49,7 @@ XD8 P8 VN VDDA VSS vcdl_input_dummy
 * fine line, so the fine line's switching does not ripple the tails' bias
 XVI VCTRL vbn vpi VDDA VSS vcdl_vtoi
 XCB VSS vbn VSS VSS sg13_lv_nmos w=5u l=5u  $ about 0.3 pf, the tails' own decoupling
-XMPF VN vpi VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ 1:1 into the fine line's vn diode
+XMPF VN vpi VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=8  $ 4:1 from the v-to-i's diode, the control current into the fine line's vn diode
 XMNF VN VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ as the tails' diode
 XCN VSS VN VSS VSS sg13_lv_nmos w=5u l=5u  $ about 0.3 pf, holds vn against the fine line's kicks
 
@@ -68,27 +68,27 @@ XCBP VDDA VBP VDDA VDDA sg13_lv_pmos w=4u l=4u  $ about 0.2 pf to vdda, the ampl
 
 * v-to-i alone, so that a bench can sweep a copy of it to find the lock voltage
 .subckt vcdl_vtoi VCTRL VN VPI VDDA VSS
-XMV VPI VCTRL vs VSS sg13_lv_nmos w=32u l=0.5u ng=8  $ wide, so the lock sits low enough in the window at slow
-XRV vs VSS VSS rppd w=1u l=7.2u b=0  $ about 1.8 kohm, keeps the lock at slow below vdda - 0.35 v
-XMPD VPI VPI VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ low vsg, so the clamp stays above 1.4 times the lock current at ss, -40 c
-XMPM VN VPI VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=9  $ 1:1 into the vn diode
+XMV VPI VCTRL vs VSS sg13_lv_nmos w=8u l=0.5u ng=2  $ a quarter of the control current; same density as a full branch, so the lock voltage does not move
+XRV vs VSS VSS rppd w=1u l=32.4u b=0  $ about 8.1 kohm, a little over four times the full branch's 1.8 kohm, which lifts the lock at fast above 0.35 v
+XMPD VPI VPI VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2  $ low vsg, so the clamp stays above 1.4 times the lock current at ss, -40 c
+XMPM VN VPI VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=8  $ 4:1, the full control current into the vn diode
 XMND VN VN VSS VSS sg13_lv_nmos w=2u l=0.5u  $ vn diode, short so that the pmos mirror keeps its headroom at the clamp at ss, 85 c
 .ends vcdl_vtoi
 
 .subckt vcdl_input CKV RUNB CKB OUTP OUTN VDDA VSS
 XMPI CKB CKV VDDA VDDA sg13_lv_pmos w=2u l=0.13u  $ 2:1 for equal edges, drives gate and start latch
 XMNI CKB CKV VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMPG1 g1 CKB VDDA VDDA sg13_lv_pmos w=4u l=0.13u  $ stacked pmos of the nor doubled
-XMPG2 G RUNB g1 VDDA sg13_lv_pmos w=4u l=0.13u
-XMNG1 G CKB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMNG2 G RUNB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMPG1 g1 CKB VDDA VDDA sg13_lv_pmos w=2u l=0.13u  $ stacked pmos of the nor doubled
+XMPG2 G RUNB g1 VDDA sg13_lv_pmos w=2u l=0.13u
+XMNG1 G CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMNG2 G RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 Cw_ckb CKB VSS 1f  $ wire to gate and latch, estimate
 XIN G OUTP OUTN VDDA VSS vcdl_split
 .ends vcdl_input
 
 .subckt vcdl_replica REP VREF VBN VBP VDDA VSS
 XRL REP VBP VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u
-XRR REP VDDA VSS rppd w=0.5u l=24u b=0  $ as a stage load
+XRR REP VDDA VSS rppd w=0.5u l=32u b=0  $ as a stage load
 XRM REP VDDA rcs VSS sg13_lv_nmos w=1.5u l=0.13u  $ as a stage input device, fully on
 XRT rcs VBN VSS VSS sg13_lv_nmos w=2u l=0.5u
 XDV1 VDDA VREF VSS rppd w=0.5u l=150u b=0  $ about 75 kohm each, 8 ua
@@ -102,9 +102,9 @@ XM2 OUTP INN cs2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XMT1 cs1 VBN VSS VSS sg13_lv_nmos w=1u l=0.5u  $ half a vn diode each
 XMT2 cs2 VBN VSS VSS sg13_lv_nmos w=1u l=0.5u
 XRS cs1 cs2 VSS rppd w=0.5u l=24u b=0  $ about 12 kohm, dc gain under one, so a duty error decays along the line
-XCS cs1 cs2 cap_cmim w=10u l=10u  $ about 150 ff, well under 1/gm at 2.4 ghz
-XR1 OUTN VDDA VSS rppd w=0.5u l=24u b=0  $ about 12 kohm, sets the slow end
-XR2 OUTP VDDA VSS rppd w=0.5u l=24u b=0
+XCS cs1 cs2 cap_cmim w=7.07u l=7.07u  $ about 75 ff. The tails hold the static state's offset after the gate opens, and with 150 ff the long end lost edges for 10 ns
+XR1 OUTN VDDA VSS rppd w=0.5u l=32u b=0  $ about 16 kohm, so the loads still conduct at a line of 1.3 periods
+XR2 OUTP VDDA VSS rppd w=0.5u l=32u b=0
 XL1 OUTN VBP VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u  $ wide enough to hold the swing at the clamp current at slow
 XL2 OUTP VBP VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u
 Cw1 OUTP VSS 0.5f  $ wire, estimate
@@ -115,12 +115,12 @@ Cw2 OUTN VSS 0.5f
 .subckt vcdl_split A OUTP OUTN VDDA VSS
 XP1 a1 A VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XN1 a1 A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XP2 OUTP a1 VDDA VDDA sg13_lv_pmos w=2u l=0.13u  $ drives one side of stage 0
-XN2 OUTP a1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP2 OUTP a1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ drives one side of the first shaping stage
+XN2 OUTP a1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XTN A VDDA b1 VSS sg13_lv_nmos w=0.5u l=0.13u  $ pass gate stands in for the other side's first inverter
 XTP A VSS b1 VDDA sg13_lv_pmos w=1u l=0.13u
-XP3 OUTN b1 VDDA VDDA sg13_lv_pmos w=2u l=0.13u
-XN3 OUTN b1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP3 OUTN b1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XN3 OUTN b1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XKP1 OUTN OUTP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u  $ weak, pulls the two crossings together
 XKN1 OUTN OUTP VSS VSS sg13_lv_nmos w=0.25u l=0.13u
 XKP2 OUTP OUTN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
@@ -136,12 +136,12 @@ XMN VSS N VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 * differential to cmos, dc-coupled, true ckv at p: the on side of the pair feeds a pmos mirror whose
 * output meets the op side on a, so a crosses at the phases' crossing; one inverter drives p
 .subckt vcdl_converter INP INN P ICONV RUNB VDDA VSS
-XM1 a INP s VSS sg13_lv_nmos w=1.5u l=0.13u ng=2  $ 0.2 um2 as a stage input, two fingers halve the drain on a
-XM2 d INN s VSS sg13_lv_nmos w=1.5u l=0.13u ng=2
+XM1 a INP s VSS sg13_lv_nmos w=1u l=0.2u  $ 0.2 um2 as a stage input, kept narrow because the miller charge from a dominates a phase node's load
+XM2 d INN s VSS sg13_lv_nmos w=1u l=0.2u
 XMR d RUNB s VSS sg13_lv_nmos w=0.5u l=0.13u  $ takes the tail while the line is idle, so p rests low
 XT s ICONV VSS VSS sg13_lv_nmos w=2u l=2u m=6  $ four times the iconv diode's length, so the tail spreads far less over the corners than iconv
 XPD d d VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ small, so the mirror pole stays well above the edge rate
-XPM a d VDDA VDDA sg13_lv_pmos w=1.15u l=0.13u  $ 1.15:1 shortens the falling delay at ss, at the cost of a little duty at ff
+XPM a d VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u  $ 1.4:1 speeds the rise of a at ss, where the slow mirror stretches p, at the cost of duty at ff
 XO a P VDDA VSS vcdl_converter_driver
 .ends vcdl_converter
 
