@@ -36,13 +36,21 @@ XC7 op7 on7 P7 ICONV RUNB VDDA VSS vcdl_converter
 XC8 op8 on8 P8 ICONV RUNB VDDA VSS vcdl_converter
 
 * every converter output carries one slice input and one pfd input buffer: p0 and p1 drive a
-* slice and the pfd, p2 to p7 a slice and a pfd dummy, p8 a slice dummy and the pfd
+* slice and the pfd, p2 to p7 a slice and a pfd dummy, p8 a slice dummy and the pfd. Each pfd
+* dummy drives a copy of the pfd's clock inverter, because that load's miller charge reaches p
+* (without it p1 and p8 ran 5 to 8 ps late against p2 to p7 at slow)
 XD2 P2 d2 VDDA VSS vcdl_pfd_dummy
+XK2 k2 d2 VDDA VSS vcdl_pfd_clock
 XD3 P3 d3 VDDA VSS vcdl_pfd_dummy
+XK3 k3 d3 VDDA VSS vcdl_pfd_clock
 XD4 P4 d4 VDDA VSS vcdl_pfd_dummy
+XK4 k4 d4 VDDA VSS vcdl_pfd_clock
 XD5 P5 d5 VDDA VSS vcdl_pfd_dummy
+XK5 k5 d5 VDDA VSS vcdl_pfd_clock
 XD6 P6 d6 VDDA VSS vcdl_pfd_dummy
+XK6 k6 d6 VDDA VSS vcdl_pfd_clock
 XD7 P7 d7 VDDA VSS vcdl_pfd_dummy
+XK7 k7 d7 VDDA VSS vcdl_pfd_clock
 XD8 P8 VN VDDA VSS vcdl_input_dummy
 
 * v-to-i: one control current, mirrored into separate diodes for the coarse tails and the
@@ -68,7 +76,7 @@ XCBP VDDA VBP VDDA VDDA sg13_lv_pmos w=4u l=4u  $ about 0.2 pf to vdda, the ampl
 
 * v-to-i alone, so that a bench can sweep a copy of it to find the lock voltage
 .subckt vcdl_vtoi VCTRL VN VPI VDDA VSS
-XMV VPI VCTRL vs VSS sg13_lv_nmos w=8u l=0.5u ng=2  $ a quarter of the control current; same density as a full branch, so the lock voltage does not move
+XMV VPI VCTRL vs VSS sg13_lv_nmos w=8u l=0.5u ng=2  $ a quarter of the control current at the density of a full branch
 XRV vs VSS VSS rppd w=1u l=32.4u b=0  $ about 8.1 kohm, a little over four times the full branch's 1.8 kohm, which lifts the lock at fast above 0.35 v
 XMPD VPI VPI VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2  $ low vsg, so the clamp stays above 1.4 times the lock current at ss, -40 c
 XMPM VN VPI VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=8  $ 4:1, the full control current into the vn diode
@@ -180,6 +188,12 @@ XIP o a2 VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u
 XIN o a2 no VSS sg13_lv_nmos w=1.2u l=0.13u
 XIS no VN VSS VSS sg13_lv_nmos w=4.2u l=0.5u ng=2
 .ends vcdl_input_dummy
+
+* copy of the pfd's clock inverter
+.subckt vcdl_pfd_clock Y A VDDA VSS
+XMP Y A VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends vcdl_pfd_clock
 
 * copy of the pfd's input buffer
 .subckt vcdl_pfd_dummy A Y VDDA VSS
