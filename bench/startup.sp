@@ -42,10 +42,10 @@ XS4 p4 vn vdda 0 vcdl_input_dummy
 XS5 p5 vn vdda 0 vcdl_input_dummy
 XS6 p6 vn vdda 0 vcdl_input_dummy
 XS7 p7 vn vdda 0 vcdl_input_dummy
-XFN 0 vn 0 0 sg13_lv_nmos w=4.2u l=0.5u ng=2 m=32
+XFN 0 vn 0 0 sg13_lv_nmos w=3.5u l=0.5u ng=2 m=32
 
 * control current: a copy of the v-to-i on vctrl, one gate more as a second channel would add;
-* the meter carries its two branches, twice the control current
+* the meter carries its two branches, a quarter of the control current and the whole of it
 VMETER vdda meter 0
 XCOPY vctrl copyn copyp meter 0 vcdl_vtoi
 

@@ -43,6 +43,10 @@ def test_pfd_dummy_copies_the_pfd_input():
     assert devices("vcdl.spice", "vcdl_pfd_dummy") == devices("pfd.spice", "pfd_inv_in")
 
 
+def test_pfd_clock_dummy_copies_the_pfd_clock_inverter():
+    assert devices("vcdl.spice", "vcdl_pfd_clock") == devices("pfd.spice", "pfd_inv_clk")
+
+
 def test_missing_subcircuit_fails():
     with pytest.raises(AssertionError):
         devices("vcdl.spice", "nokit_dummy")
