@@ -114,6 +114,27 @@ Fine line power (open)
    element switches, the buffer and the offset node add about 40 fF a slice.
    The lowest sum found by this count is about 1.6 mA. Open.
 
+   With the slice's two-inverter input buffer in front, elements at 1.75
+   times the control current, 0.30/0.215 um units, 0.6/0.3 um taps and a
+   1.6/0.8 um buffer, the line probe at typical read 2.13 mA (2.49 mA at
+   ff) and a 13.02 ps step; one slice drew 267 uA. The input buffer takes
+   about 40 uA of a slice and the taps into the sampler about 60 uA, of a
+   162 uA share. Every device at minimum size (step 22.9 ps) still drew
+   208 uA a slice, so the share is not reachable with this buffer, this
+   sampler load and this topology. The power bench at typical (signoff sim)
+   read 2.21 mA for the fine line and 7.23 mW for the macro. Open.
+
+Slice reset at slow (open)
+   In the line probe at ss, -40 C with VCTRL at the lock point, P2 to P8
+   ran at 58 to 63 % duty and the taps of slices 2 to 7 stayed at VDDA.
+   Cause: the reset runs from the falling P through both buffer inverters,
+   the input stage, the element buffer and the element's PMOS to the tap,
+   which is longer than P's low phase there. At typical with P at 40 %
+   duty tap 3 ended 163 mV (code 8) and 280 mV (code 15) from its rail,
+   because the element buffer stays high about 140 ps while node 3 needs
+   150 to 180 ps. Skewing the element buffer (0.3 to 0.8 um NMOS) fixed
+   one side and broke the other, or left it stuck at slow. Open.
+
 Delay line and PFD
 ------------------
 
@@ -737,6 +758,22 @@ Stage swing below the lock current (open)
    shrinks from 0.16 to 0.05 V, so the line stops before it reaches 68 ps a
    stage (hand runs of the front of the line and converter bench).
 
+   Towards a line of 1.3 periods, with loads and replica at 16 kOhm and
+   tail capacitors of 75 fF, the skew bench reached 1.319 periods at fast
+   with every edge, 1.297 periods at typical with one edge lost on P8, and
+   stopped at 1.185 periods at slow. The stage's gain at 1.2 GHz is only
+   1.3 to 1.9 (AC analysis), so the line behaves as an RC chain whose swing
+   falls to about 0.16 V at the long end. Tried in hand runs of the line
+   with its loads (edges lost in 9 ns at typical 0.40 V and slow 0.50 V):
+   24 kOhm loads, 18 and 46; a 3/0.13 um pair, 15 and 30; a 24 kOhm tail
+   resistor, 17 and 30; no tail resistor, 42 at slow; cross-coupled PMOS
+   of 0.5 and 1 um on the outputs, 31 and 37 at slow; PMOS-only loads, 36
+   at typical; 16 kOhm loads with 1.6 or 3 um PMOS, 11 and 24 at typical;
+   an AC-coupled cross-coupled NMOS pair, 18 and 25; a 300 fF tail
+   capacitor, 36 at slow, and 50 fF with 12 kOhm loads, a line that stops
+   lengthening at 1.14 periods. The converter also loses duty at the long
+   end (22.6 to 40 % and 180 ps at fast, 1.319 periods). Open.
+
 Idle line differential decays along the line
    With the gate closed, the DC differential of each stage's output is its
    input's times the stage's DC gain, which the split tail keeps below one.
@@ -754,6 +791,16 @@ Interval spread with the DC-coupled converters (open)
    AC-coupled converters. The duty cycle of P0 to P8 stayed within 51.4 to
    52.2 %. The skew bench's own search did not settle at the lock point in
    either version, so its row was not measured. The cause is not found.
+
+   Cause found in the skew bench at slow: P0, P1 and P8 drive the PFD's
+   input buffer and its clock inverter, while the dummies on P2 to P7 had
+   the buffer alone, so the clock inverter's Miller charge made P1 and P8
+   run 5 to 8 ps late and the spread at lock was 13.2 ps. Fix: every PFD
+   dummy drives a copy of the clock inverter. The skew bench (signoff sim
+   of the line at commit d64a76e) then read 3.01 ps at slow, 1.52 ps at
+   typical and 1.48 ps at fast, against 1 ps. A gate-only load in place of
+   the copy gave 5.9 ps at slow. Open for the remaining spread, which comes
+   from the swing changing along the line.
 
 Converters starved at the start
    With the DC-coupled converters in all nine places and ICONV at 10 uA,
