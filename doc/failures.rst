@@ -133,7 +133,24 @@ Slice reset at slow (open)
    duty tap 3 ended 163 mV (code 8) and 280 mV (code 15) from its rail,
    because the element buffer stays high about 140 ps while node 3 needs
    150 to 180 ps. Skewing the element buffer (0.3 to 0.8 um NMOS) fixed
-   one side and broke the other, or left it stuck at slow. Open.
+   one side and broke the other, or left it stuck at slow.
+
+   A slice timed from the rising P alone was tried next: the second buffer
+   inverter and the element buffer became latches, set by the rising P
+   and by the falling input stage, and cleared by a low-threshold detector
+   on node 3, so the reset no longer waits for P to fall. In a single-slice
+   probe on the converter driver every tap toggled and settled at 40, 50
+   and 63 % duty at typical and fast (worst -19 mV, an overshoot), and the
+   full line at typical gave a 13.20 ps step. At slow the slice fired only
+   every second period at every duty: node 3 reaching mid-rail, the tap,
+   the detector and node 3's reset take 360 to 400 ps after the element
+   buffer rises, while the next input edge comes 333 ps after it. The fine
+   line drew 3.03 mA at typical (379 uA a slice), and the fast step was
+   16.5 % short. Three-inverter detectors, a NOR-cut kill pulse, stronger
+   resets (1.6 and 2.0 um) and extra set-path inverters all fired every
+   second period at slow; weak disarm devices (0.15/0.3 um) let the slice
+   fire twice a period at fast, 63 % duty. Not adopted, for the slow corner
+   and the current. Open.
 
 Delay line and PFD
 ------------------
