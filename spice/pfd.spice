@@ -28,11 +28,11 @@ XBF2 clk_fb f1 VDDA VSS pfd_inv_clk
 XBG1 g1 P1 VDDA VSS pfd_inv_in
 XBG2 clk_1 g1 VDDA VSS pfd_inv_clk
 
-* clock loads: clk_fb carries the arming cell's clock gates that clk_ref drives, plus 1 um of nmos
-* that delays p8 by a few ps, because the loop settles the line about 5 ps longer than the pfd and
-* pump null with vctrl held; clk_1 as clk_fb
-XDFP VDDA clk_fb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XDFN VSS clk_fb VSS VSS sg13_lv_nmos w=4u l=0.13u  $ 4.6 ps at typical and 1.5 ps at fast in the start-up bench
+* clock loads: clk_fb carries a copy of the arming cell's clock gates on clk_ref, and clk_1 as clk_fb.
+* keep clk_ref and clk_fb equal. at slow node a is still charging when the clock rises, so a clock
+* offset grows there: 1.7 ps between the clocks fired the two sides 12 ps apart
+XDFP VDDA clk_fb VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ xmp1 of the arming cell
+XDFN VSS clk_fb VSS VSS sg13_lv_nmos w=3u l=0.13u  $ xmn3 of the arming cell
 XDGP VDDA clk_1 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
 XDGN VSS clk_1 VSS VSS sg13_lv_nmos w=5u l=0.13u
 
@@ -66,8 +66,11 @@ XGI guard in_range VDDA VSS pfd_inv
 
 * flip-flops, and a reset taken straight from the outputs. arm gates both flip-flops' firing
 * stacks; the reference side also loads only after arm, so it skips the arming edge, while the
-* feedback side loads all along and needs only arm high by the next p8 edge
-XFR clk_ref arm arm_b skip_ref rst_b qu VDDA VSS pfd_dff_skip
+* feedback side loads all along and needs only arm high by the next p8 edge.
+* each side's load enable comes from an inverter (enable_ref, guard). arm_b is held only by the
+* set cell's keeper and dips below ground on every clk_ref edge, which loads node a faster
+XENR enable_ref arm VDDA VSS pfd_inv
+XFR clk_ref arm enable_ref skip_ref rst_b qu VDDA VSS pfd_dff_skip
 XFF clk_fb arm guard skip_fb rst_b qd VDDA VSS pfd_dff_skip
 XRA rst_b up_i dn_i VDDA VSS pfd_nand2
 
