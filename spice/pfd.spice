@@ -30,7 +30,8 @@ XBG2 clk_1 g1 VDDA VSS pfd_inv_clk
 
 * clock loads: clk_fb carries a copy of the arming cell's clock gates on clk_ref, and clk_1 as clk_fb.
 * keep clk_ref and clk_fb equal. at slow node a is still charging when the clock rises, so a clock
-* offset grows there: 1.7 ps between the clocks fired the two sides 12 ps apart
+* offset grows there: 0.75 um more nmos on clk_fb moved the static error by 12 ps at slow and by
+* 2.7 ps at typical
 XDFP VDDA clk_fb VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ xmp1 of the arming cell
 XDFN VSS clk_fb VSS VSS sg13_lv_nmos w=3u l=0.13u  $ xmn3 of the arming cell
 XDGP VDDA clk_1 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
