@@ -38,11 +38,12 @@ XBF4 clk_fb_d f3 VDDA VSS pfd_inv_clk
 XBG3 g3 clk_1 VDDA VSS pfd_inv
 XBG4 clk_1_d g3 VDDA VSS pfd_inv_clk
 
-* clock loads: clk_fb carries the arming cell's clock gates that clk_ref drives, plus 1 um of nmos
-* that delays p8 by a few ps, because the loop settles the line about 5 ps longer than the pfd and
-* pump null with vctrl held; clk_1 as clk_fb
-XDFP VDDA clk_fb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XDFN VSS clk_fb VSS VSS sg13_lv_nmos w=4u l=0.13u  $ 4.6 ps at typical and 1.5 ps at fast in the start-up bench
+* clock loads: clk_fb carries a copy of the arming cell's clock gates on clk_ref, and clk_1 as clk_fb.
+* keep clk_ref and clk_fb equal. at slow node a is still charging when the clock rises, so a clock
+* offset grows there: 0.75 um more nmos on clk_fb moved the static error by 12 ps at slow and by
+* 2.7 ps at typical
+XDFP VDDA clk_fb VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ xmp1 of the arming cell
+XDFN VSS clk_fb VSS VSS sg13_lv_nmos w=3u l=0.13u  $ xmn3 of the arming cell
 XDGP VDDA clk_1 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u
 XDGN VSS clk_1 VSS VSS sg13_lv_nmos w=5u l=0.13u
 
@@ -76,8 +77,11 @@ XGS sample go_fb arm in_range VDDA VSS pfd_flop
 * flip-flops, and a reset taken straight from the outputs. arm gates both flip-flops' firing
 * stacks; the reference side also loads only after arm, so it skips the arming edge. the
 * feedback side loads only after arm too: near lock, p8 of the edge before the arming one is
-* still high when arm rises, and a flip-flop loaded before that would fire on it
-XFR clk_ref_d arm arm_b skip_ref rst_b qu VDDA VSS pfd_dff_skip
+* still high when arm rises, and a flip-flop loaded before that would fire on it. both load
+* enables come from equal gates, because arm_b is held only by the set cell's keeper and dips
+* below ground on every clk_ref edge, which loads node a faster
+XENR enable_ref arm VDDA VDDA VSS pfd_nand2
+XFR clk_ref_d arm enable_ref skip_ref rst_b qu VDDA VSS pfd_dff_skip
 XFF clk_fb_d arm ff_enb skip_fb rst_b qd VDDA VSS pfd_dff_skip
 XFE ff_enb arm in_range VDDA VSS pfd_nand2
 XRA rst_b up_i dn_i VDDA VSS pfd_nand2
