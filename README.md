@@ -12,7 +12,7 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
                                                                    ├───────────┼──► PFD ◄────┘ ─► UP/DN ─► pump ─► VCTRL
                                                                    ▼           ▼                                    │
                                                                 slice 0     slice 1   …  slice 7      V-to-I ◄─────┘
-                                                                 4 taps      4 taps       4 taps      VBN (tails), VN, VP (fine line);
+                                                                 4 taps      4 taps       4 taps      VBN (tails), VN (fine line);
                                                                    ▼           ▼            ▼          replica and amplifier set VBP
  FREF ─► clock tree ─► 32 StrongARM flip-flops, each tap against its own inverse ─► Q[31:0]
 ```
@@ -59,15 +59,15 @@ The project needs these tools, as installed on the build machine: ngspice 45 wit
 | `make test` | the tests alone |
 | `make crossed` | the shortest benches at the crossed corners (ss at 85 C, ff at -40 C, tt at 1.08 V and 1.32 V), outside CI |
 
-`.ci/run` installs the Python packages and calls `make check`.
+`.ci/run` installs NumPy and pytest into a virtual environment inside the clone and calls `make check`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: `bias`, `pfd` (with the start logic), `cp`, `cp_amp`, `vcdl`, `fine_line`, `sampler`, and the top level `tdc` |
-| `bench/` | ngspice benches: `convert`, `startup`, `fine`, `power`, `stability`, `ready`, `stage` |
-| `guatap/` | measurement scripts run after the benches: `convert`, `startup`, `fine` |
+| `bench/` | ngspice benches: `convert`, `startup`, `fine` (with its generated trim schedule `fine_trims.sp`), `power`, `stability`, `ready`, `stage`, `skew`, `converter` |
+| `guatap/` | measurement scripts run after the benches (`convert`, `startup`, `fine`, `skew`), the fine bench's schedule generator `trims`, and the waveform reader they share |
 | `tests/` | pytest tests of the measurement scripts, inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures |
