@@ -70,7 +70,7 @@ XTDC ckv fref vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 
 * start value of vctrl: the control voltage at which the v-to-i carries the lock current,
 * found for this corner by a dc sweep of a copy of the v-to-i alone into a probe diode;
 * the converter's own vctrl is held at 0.4 v for the sweep through a resistor opened for the transient
-IPROBE vdrv probe 72u
+IPROBE vdrv probe 63u
 XPROBE probe probe 0 0 sg13_lv_nmos w=2u l=0.5u
 XFINDER vfind vnfind vpfind vdrv 0 vcdl_vtoi
 VFIND vfind 0 0

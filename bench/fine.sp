@@ -37,7 +37,7 @@ XSI t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t2
 * start value of vctrl: the control voltage at which the v-to-i carries the lock current,
 * found for this corner by a dc sweep of a copy of the v-to-i alone into a probe diode;
 * the converter's own vctrl is held at 0.4 v for the sweep through a resistor opened for the transient
-IPROBE vdrv probe 72u
+IPROBE vdrv probe 63u
 XPROBE probe probe 0 0 sg13_lv_nmos w=2u l=0.5u
 XFINDER vfind vnfind vpfind vdrv 0 vcdl_vtoi
 VFIND vfind 0 0

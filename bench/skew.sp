@@ -27,9 +27,9 @@ RSET vset vctrl 1k
 
 * first guesses: where a copy of the v-to-i alone carries about the lock current and the
 * current of a line of 1.3 periods, found by a dc sweep into two probe diodes
-IPROBEL vdrv probel 72u
+IPROBEL vdrv probel 64u
 XPROBEL probel probel 0 0 sg13_lv_nmos w=2u l=0.5u
-IPROBES vdrv probes 55u
+IPROBES vdrv probes 49u
 XPROBES probes probes 0 0 sg13_lv_nmos w=2u l=0.5u
 XFINDER vfind vnfind vpfind vdrv 0 vcdl_vtoi
 VFIND vfind 0 0

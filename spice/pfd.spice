@@ -31,12 +31,15 @@ XBG2 clk_1 g1 VDDA VSS pfd_inv_clk
 * the flip-flops and counters take the clocks two gates after the arming cell does, so arm is up
 * before p8 of the arming edge reaches them even on the shortest line (0.56 periods at ss, -40 c,
 * where arm trails clk_ref by about 230 ps), and still after p8 of the edge before it near lock
-XBR3 r3 clk_ref VDDA VSS pfd_inv
+XBR3 r3 clk_ref VDDA VSS pfd_inv_lag
 XBR4 clk_ref_d r3 VDDA VSS pfd_inv_clk
-XBF3 f3 clk_fb VDDA VSS pfd_inv
+XBF3 f3 clk_fb VDDA VSS pfd_inv_lag
 XBF4 clk_fb_d f3 VDDA VSS pfd_inv_clk
-XBG3 g3 clk_1 VDDA VSS pfd_inv
+XBG3 g3 clk_1 VDDA VSS pfd_inv_lag
 XBG4 clk_1_d g3 VDDA VSS pfd_inv_clk
+XCR3 VSS r3 VSS VSS sg13_lv_nmos w=2u l=0.13u  $ with the small first inverter, about 100 ps in all at typical
+XCF3 VSS f3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+XCG3 VSS g3 VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * clock loads: clk_fb carries a copy of the arming cell's clock gates on clk_ref, and clk_1 as clk_fb.
 * keep clk_ref and clk_fb equal. at slow node a is still charging when the clock rises, so a clock
@@ -52,10 +55,16 @@ XDGN VSS clk_1 VSS VSS sg13_lv_nmos w=5u l=0.13u
 XARM clk_ref settled settled_bb arm_b VDDA VSS pfd_set
 XARMI arm arm_b VDDA VSS pfd_inv_out
 
+* the reference side and the p1 and p8 counters take arm through two gates of about the clocks' delay,
+* so the arming p0 edge, and near lock the p8 edge before it, reach them first and are skipped
+XAR1 arm_rb arm VDDA VSS pfd_inv_lag
+XAR2 arm_r arm_rb VDDA VSS pfd_inv_out
+XCAR VSS arm_rb VSS VSS sg13_lv_nmos w=2u l=0.13u
+
 * every second edge on each side: the pfd needs longer than the shortest line delay to
 * re-arm, so a flip-flop may load only in the low phase after an edge that it skipped
-XTR clk_ref_d go_ref arm go_ref VDDA VSS pfd_flop
-XTF clk_fb_d go_fb arm go_fb VDDA VSS pfd_flop
+XTR clk_ref_d go_ref arm_r go_ref VDDA VSS pfd_flop
+XTF clk_fb_d go_fb arm_r go_fb VDDA VSS pfd_flop
 XGR skip_ref go_ref VDDA VSS pfd_inv
 XGF skip_fb go_fb VDDA VSS pfd_inv
 XDRP VDDA go_ref VDDA VDDA sg13_lv_pmos w=1u l=0.13u  $ as the guard's sampler on go_fb
@@ -63,10 +72,10 @@ XDRN VSS go_ref VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * working-range guard: go_1 counts p1 edges from edge n+1 and go_fb p8 edges from edge n, so
 * go_fb has flipped as often as go_1 exactly while p8 of each edge comes before p1 of the next.
-* arm reaches the p1 counter two gates late, after the p1 edge of the arming ckv edge.
+* arm_r reaches the p1 counter two gates late, after the p1 edge of the arming ckv edge.
 * the sampler reads go_fb three gates after go_1 falls, which puts the threshold at 1.15 to 1.2
 * periods (8/7 is 1.14), and blocks the feedback flip-flop's loading, so up stays on
-XA1 arm_d arm VDDA VSS pfd_inv
+XA1 arm_d arm_r VDDA VSS pfd_inv
 XA2 arm_1 arm_d VDDA VSS pfd_inv
 XTG clk_1_d go_1 arm_1 go_1 VDDA VSS pfd_flop
 XGD1 go_1d go_1 VDDA VSS pfd_inv
@@ -80,8 +89,8 @@ XGS sample go_fb arm in_range VDDA VSS pfd_flop
 * still high when arm rises, and a flip-flop loaded before that would fire on it. both load
 * enables come from equal gates, because arm_b is held only by the set cell's keeper and dips
 * below ground on every clk_ref edge, which loads node a faster
-XENR enable_ref arm VDDA VDDA VSS pfd_nand2
-XFR clk_ref_d arm enable_ref skip_ref rst_b qu VDDA VSS pfd_dff_skip
+XENR enable_ref arm_r VDDA VDDA VSS pfd_nand2
+XFR clk_ref_d arm_r enable_ref skip_ref rst_b qu VDDA VSS pfd_dff_skip
 XFF clk_fb_d arm ff_enb skip_fb rst_b qd VDDA VSS pfd_dff_skip
 XFE ff_enb arm in_range VDDA VSS pfd_nand2
 XRA rst_b up_i dn_i VDDA VSS pfd_nand2
