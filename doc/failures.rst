@@ -838,6 +838,14 @@ Converters starved at the start
 Charge pump, amplifier and bias
 -------------------------------
 
+Start finder's operating point with the new lock current
+   With the V-to-I's quarter-current branch the lock current at typical
+   fell to about 64 uA, so the benches' probe current of 72 uA started
+   VCTRL at 0.4925 V and the line 34 ps short. With 64 uA the typical
+   fine deck's transient operating point failed ("timestep too small"),
+   while 63 and 72 uA converged (hand runs). The benches use 63 uA. The
+   operating point stays fragile at a few start values. Open.
+
 READY and the start gate floating on a cold ramp at slow
    In the sign-off run of commit 088eb12 the start-up bench at slow counted
    two starts. In a hand run of its first 12 ns at ss, -40 C, with the bias
@@ -1032,10 +1040,28 @@ Guard and first comparison on the shortest line at slow
    arming cell (about 110 ps at slow), so arm comes before P8 of the arming
    edge on the shortest line and after P8 of the edge before it near lock.
    The same hand run then pulled VCTRL by 102 mV and the guard stayed in
-   range. The first comparison still pairs P0 of the arming edge's
-   successor with P8 one edge later (one UP pulse of 640 ps while VCTRL sits
-   at the clamp); every later one pairs correctly. Open for that first
-   pulse.
+   range. The first comparison still paired P0 of the arming edge's
+   successor with P8 one edge later (one UP pulse of 640 ps while VCTRL sat
+   at the clamp); every later one paired correctly.
+
+   With the shorter clamp line of the 16 kOhm stages (0.39 periods at
+   typical), the start-up bench at typical (signoff sim of commit 0bf3e4c)
+   stayed at 0.40 periods with VCTRL at 1.12 V: node a of the feedback
+   flip-flop was not loaded before P8 of the arming edge reached it, so it
+   fired one edge late, and the reference side paired with it the wrong
+   way. Two more inverter delays (a small first inverter and 2 um of gate,
+   about 110 ps in all at typical) loaded it 30 ps ahead of that edge in a
+   hand run of the deck. Started near lock (fine bench deck, 14 ns), the
+   line then ran away to the clamp, because the go_fb counter, armed by
+   arm itself, counted P8 of the edge before the arming one and the guard
+   read the line as too long; at slow the reference side also skipped one
+   edge too many. Fix: arm_r, arm through two gates of about the clocks'
+   delay, arms the reference flip-flop, its counter, the P8 counter and the
+   P1 counter, while the feedback flip-flop keeps arm. In hand runs the
+   typical and slow cold starts then pulled VCTRL down steadily with the
+   guard in range, and the near-lock start at typical stayed within 14 ps
+   of one period, settling from +9 ps at 14 ns. The whole start-up at slow
+   has no run yet on this fix. Open.
 
 Line wander during the conversion sweep (open)
    In the convert bench at typical (signoff sim of commit 05042dd's
