@@ -838,14 +838,6 @@ Converters starved at the start
 Charge pump, amplifier and bias
 -------------------------------
 
-Start finder's operating point with the new lock current
-   With the V-to-I's quarter-current branch the lock current at typical
-   fell to about 64 uA, so the benches' probe current of 72 uA started
-   VCTRL at 0.4925 V and the line 34 ps short. With 64 uA the typical
-   fine deck's transient operating point failed ("timestep too small"),
-   while 63 and 72 uA converged (hand runs). The benches use 63 uA. The
-   operating point stays fragile at a few start values. Open.
-
 READY and the start gate floating on a cold ramp at slow
    In the sign-off run of commit 088eb12 the start-up bench at slow counted
    two starts. In a hand run of its first 12 ns at ss, -40 C, with the bias
@@ -1072,6 +1064,14 @@ Line wander during the conversion sweep (open)
    bench, with the same loop and the sampler's inputs but no FREF, held
    2.4 ps. The sampler's 32 local tap inverters sit on VDDA and its clock
    tree on VDDD; which path moves the line is not found yet.
+
+Start finder's operating point with the new lock current
+   With the V-to-I's quarter-current branch the lock current at typical
+   fell to about 64 uA, so the benches' probe current of 72 uA started
+   VCTRL at 0.4925 V and the line 34 ps short. With 64 uA the typical
+   fine deck's transient operating point failed ("timestep too small"),
+   while 63 and 72 uA converged (hand runs). The benches use 63 uA. The
+   operating point stays fragile at a few start values. Open.
 
 Measurement scripts
 -------------------
