@@ -370,8 +370,8 @@ whose covering run does not pass yet; ``signoff/pending`` holds the rows.
      - medium
      - Every dummy is an exact copy: the slice input is a 0.6/0.3 um inverter
        and a 1.6/0.8 um inverter before the input stage, and P8 carries a copy
-       of both with the input stage's gates; P2 to P7 carry copies of the PFD's
-       input buffer.
+       of both with the input stage's gates; P2 to P7 carry copies of the
+       PFD's input buffer and of the clock inverter behind it.
      - tests/test_loads.py; skew bench converter delays
    * - 37
      - The fine line's switching rippled the coarse tails' bias.
