@@ -10,13 +10,13 @@ XMPU upcommon VBP VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4 m=1 $ l=2u for matching
 XMPUR upreplica VBP VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4 m=1 $ matches xmpu
 
 * steering switches
-XSU VCTRL UPB upcommon VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 $ a 0.5 um switch leaves the up source in triode at ss, -40 c, and 1.5 um nulls the static error at slow
-XSUB IDLE UP upcommon VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 $ matches xsu
+XSU VCTRL UPB upcommon VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ twice the dn switch: at ss, -40 c a 0.5 um switch leaves the up source in triode
+XSUB IDLE UP upcommon VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ matches xsu
 XSD VCTRL DN dncommon VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ small: common node charge sets the pulse error
 XSDB IDLE DNB dncommon VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ matches xsd
 
 * replica branch, switches held on
-XSUR REPLICA VSS upreplica VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 $ same drop as xsu
+XSUR REPLICA VSS upreplica VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ same drop as xsu
 XSDR REPLICA VDDA dnreplica VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ same drop as xsd
 
 * servo compensation

@@ -71,7 +71,7 @@ XREP REP VREF vbn VBP VDDA VSS vcdl_replica
 * load bias parked at the fast end until ready
 XPKI readyb READY VDDA VSS vcdl_inverter
 XPK VBP readyb VSS VSS sg13_lv_nmos w=1u l=0.13u  $ loads fully on, so the first edges pass a line far shorter than two periods
-XCBP VDDA VBP VDDA VDDA sg13_lv_pmos w=4u l=4u  $ about 0.2 pf to vdda, the amplifier's dominant pole; supply steps leave the loads' vsg alone
+XCBP VDDA VBP VDDA VDDA sg13_lv_pmos w=5u l=4u  $ about 0.25 pf to vdda, the amplifier's dominant pole; supply steps leave the loads' vsg alone
 .ends vcdl
 
 * v-to-i alone, so that a bench can sweep a copy of it to find the lock voltage
