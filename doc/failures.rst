@@ -838,6 +838,19 @@ Converters starved at the start
 Charge pump, amplifier and bias
 -------------------------------
 
+Wider UP switches and the stability bench
+   With the pump's UP switches and their replica at 1.5 um, which nulled
+   the static error at slow in a held PFD and pump bench (-18.5 to
+   -0.1 ps), the stability bench at typical and slow found no operating
+   point by gmin or source stepping and settled in a state where no loop
+   gain reached 0 dB, so the sign-off run of commit 70865c4 gave no phase
+   margin there; the same switches moved the typical lock about 2.6 ps
+   long (5.19 ps of phase error in that run). Fix: back to 1 um. With the
+   16 kOhm stages the replica loop's margin then read 59.98 degrees at
+   typical (hand run), so the VBP decap went from 4/4 to 5/4 um: 63.8, 67.3
+   and 65.9 degrees at typical, slow and fast (hand runs of the stability
+   deck), and 16.7 degrees with the planted minimum decap.
+
 READY and the start gate floating on a cold ramp at slow
    In the sign-off run of commit 088eb12 the start-up bench at slow counted
    two starts. In a hand run of its first 12 ns at ss, -40 C, with the bias
