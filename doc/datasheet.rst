@@ -119,8 +119,16 @@ The figures and the runs that made them are in the README's table.
 Limitations
 -----------
 
-- The DLL does not lock from a cold start at typical (see the design
-  failures), so the start-up rows are missed.
-- The trim reach is below +-12 ps at the typical corner.
-- Power is 7.63 mW at typical against 6 mW.
-- The tap mismatch and the linearity are not held to their rows yet.
+- The DLL does not lock from a cold start at slow, where the loop stays
+  near 0.57 periods.
+- At slow the fine line's slices do not run: their reset path is longer
+  than P's low phase at ss, -40 C.
+- Power is above 6 mW at typical (7.11 mW in the sign-off run of commit
+  70865c4).
+- The line does not yet hold every edge, and the converters their delay
+  and duty cycle, down to a line of 1.3 periods at every corner.
+- The mismatch rows are not held yet, and the model, the calibration logic
+  and the drawn fine line are not built.
+
+The README lists every row with its figure, and ``signoff/pending`` the
+rows that are not met.
