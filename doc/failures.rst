@@ -838,6 +838,18 @@ Converters starved at the start
 Charge pump, amplifier and bias
 -------------------------------
 
+Static phase error at typical after the arming changes (open)
+   The start-up bench at typical read 2.51 ps of phase error at the start
+   of this cut, 3.75 ps after the feedback flip-flop's load enable and the
+   clock delay were added (signoff sim), 5.19 ps in the sign-off run of
+   commit 70865c4 (with 1.5 um UP switches and equal clock loads on clk_ref
+   and clk_fb) and 5.55 ps in the sign-off run of commit 5e8cbba (UP
+   switches back at 1 um), the line long in both runs. At fast it read
+   0.38 and 0.30 ps. In a held PFD and pump bench the equal clock loads
+   alone moved typical by +2.2 ps and the 1.5 um switches by +2.7 ps, and
+   no knob tried there (DN switches of 0.3 and 0.8 um, 0.75 um more NMOS on
+   clk_fb, 2/1 um idle-side drivers) moved typical more than slow. Open.
+
 Wider UP switches and the stability bench
    With the pump's UP switches and their replica at 1.5 um, which nulled
    the static error at slow in a held PFD and pump bench (-18.5 to
