@@ -846,8 +846,8 @@ Static phase error at typical after the arming changes (open)
    and clk_fb) and 5.55 ps in the sign-off run of commit 5e8cbba (UP
    switches back at 1 um), the line long in both runs. At fast it read
    0.38 and 0.30 ps. In a held PFD and pump bench the equal clock loads
-   alone moved typical by +2.2 ps and the 1.5 um switches by +2.7 ps, and
-   no knob tried there (DN switches of 0.3 and 0.8 um, 0.75 um more NMOS on
+   with the driven load enable moved typical from +0.07 to +3.67 ps and
+   the 1.5 um switches then to +2.7 ps, and no knob tried there (DN switches of 0.3 and 0.8 um, 0.75 um more NMOS on
    clk_fb, 2/1 um idle-side drivers) moved typical more than slow. Open.
 
 Wider UP switches and the stability bench
@@ -856,8 +856,7 @@ Wider UP switches and the stability bench
    -0.1 ps), the stability bench at typical and slow found no operating
    point by gmin or source stepping and settled in a state where no loop
    gain reached 0 dB, so the sign-off run of commit 70865c4 gave no phase
-   margin there; the same switches moved the typical lock about 2.6 ps
-   long (5.19 ps of phase error in that run). Fix: back to 1 um. With the
+   margin there. Fix: back to 1 um. With the
    16 kOhm stages the replica loop's margin then read 59.98 degrees at
    typical (hand run), so the VBP decap went from 4/4 to 5/4 um: 63.8, 67.3
    and 65.9 degrees at typical, slow and fast (hand runs of the stability
