@@ -21,12 +21,12 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 5e8cbba on 2026-12-21 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); when this was written, 52 minutes in, its convert runs at typical and fast and its skew run at slow had not ended, so the rows they feed are marked "not ended" and the run's verdict is not known here. The commits after it change only the pending list, the README and the design documents. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 5e8cbba on 2026-12-21 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF FAIL only because three rows of the pending list ran their keys into their reasons, so they covered nothing; every other failing row was on the list, and the keys are mended since. Its convert runs at typical and fast read 13.2 and 5.84 ps of line error during the sweep, so they gave no code figure, and its skew run at slow gave no aggregate figure. The commits after it change only the pending list, the README and the design documents. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| codes_typical, distinct codes over the sweep | at least 32 | not ended | | |
-| monotonic, backsteps | 0 | not ended | no value (line 144 ps from one period) | not ended |
+| codes_typical, distinct codes over the sweep | at least 32 | no value | | |
+| monotonic, backsteps | 0 | no value | no value (line 144 ps from one period) | no value |
 | power, mW | at most 6 | 7.10 | | |
 | fine_step_mean, ps | 11.05 to 14.95 | no value (line 8.29 ps from one period) | no value (14.8 ps) | no value (9.12 ps) |
 | span_trimmed, ps | at most 1.5 | no value | no value | no value |
@@ -37,11 +37,11 @@ The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run`
 | amplifier_stability, degrees (worst loop) | at least 60 | 63.8 | 67.3 | 65.9 |
 | start_count (project row), starts per ramp | 1 | 1 | 1 | 1 |
 | trim_reach (project row), ps | at least 12 | no value | no value | no value |
-| skew_edges (project row), edges lost | 0 | 1 | not ended | 0 |
-| skew_converter_delay (project row), ps | at most 139 | no value | not ended | 171.1 |
-| skew_duty_low (project row), % | at least 40 | no value | not ended | 24.1 |
-| skew_duty_high (project row), % | at most 60 | no value | not ended | 46.7 |
-| skew_interval_spread (project row), ps | at most 1 | no value | not ended | 1.48 |
+| skew_edges (project row), edges lost | 0 | 1 | no value | 0 |
+| skew_converter_delay (project row), ps | at most 139 | no value | no value | 171.1 |
+| skew_duty_low (project row), % | at least 40 | no value | no value | 24.1 |
+| skew_duty_high (project row), % | at most 60 | no value | no value | 46.7 |
+| skew_interval_spread (project row), ps | at most 1 | no value | no value | 1.48 |
 
 stage_fastest (project row) read 28.3 and 32.9 ps at slow, -40 C and 85 C (limit 40 ps), and ready_phase (project row) 125.3 mV at worst over the six phases (limit 20 mV). trim_covers_mismatch gave no value in any of the 20 slow samples.
 
@@ -49,7 +49,7 @@ The fine bench starts the loop near lock and counts its taps only while the line
 
 ## Time
 
-No whole run of the submitted circuits has a recorded time yet. The sign-off run of commit 70865c4 (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores) took 2,185 s of wall time and 14,170 s (236 CPU-minutes) of user time, but its convert runs and its slow and fast skew runs were stopped by hand before their end, so both figures are low. In the run of commit 5e8cbba, 52 minutes in, the run folders' times summed to 6,568 s for the fine bench (3 corners and 20 slow samples), 3,692 s so far for convert (its typical and fast runs still going after 36 minutes each), 2,380 s for startup, 1,910 s so far for skew, 1,549 s for ready (18 runs), 523 s for power, 229 s for stage and 153 s for stability. A whole run therefore takes more than 52 minutes of wall time on 8 cores and more than 280 CPU-minutes, against the plan's 300 CPU-minutes and 60 minutes, and the specification's aim of 30 minutes is not met.
+The sign-off run of commit 5e8cbba (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores) took 3,271 s of wall time and 18,840 s (314 CPU-minutes) of user time. Summed over each bench's runs from the run folders' times, the fine bench took about 6,570 s (3 corners and 20 slow samples), convert about 6,400 s, startup 2,380 s, skew about 2,500 s, ready 1,549 s (18 runs), power 523 s, stage 229 s and stability 153 s. That is over the plan's 300 CPU-minutes, under its 60 minutes of wall time, and the specification's aim of 30 minutes is not met.
 
 ## Tools
 
