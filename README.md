@@ -49,7 +49,7 @@ The fine bench starts the loop near lock and counts its taps only while the line
 
 ## Time
 
-The sign-off run of commit 5e8cbba (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores) took 3,271 s of wall time and 18,840 s (314 CPU-minutes) of user time. Summed over each bench's runs from the run folders' times, the fine bench took about 6,570 s (3 corners and 20 slow samples), convert about 6,400 s, startup 2,380 s, skew about 2,500 s, ready 1,549 s (18 runs), power 523 s, stage 229 s and stability 153 s. That is over the plan's 300 CPU-minutes, under its 60 minutes of wall time, and the specification's aim of 30 minutes is not met.
+The sign-off run of commit 5e8cbba (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores) took 3,271 s of wall time and 18,840 s (314 CPU-minutes) of user time. Summed over each bench's runs from the run folders' times, the fine bench took 6,568 s (3 corners and 20 slow samples), convert 5,833 s, startup 2,380 s, skew 1,910 s, ready 1,549 s (18 runs), power 523 s, stage 229 s and stability 153 s. That is over the plan's 300 CPU-minutes, under its 60 minutes of wall time, and the specification's aim of 30 minutes is not met.
 
 ## Tools
 
