@@ -30,7 +30,7 @@ XBG2 clk_1 g1 VDDA VSS pfd_inv_clk
 
 * the flip-flops and counters take the clocks two gates after the arming cell does, so arm is up
 * before p8 of the arming edge reaches them even on the shortest line (0.56 periods at ss, -40 c,
-* where arm trails clk_ref by about 230 ps), and still after p8 of the edge before it near lock
+* where arm trails clk_ref by about 140 ps), and still after p8 of the edge before it near lock
 XBR3 r3 clk_ref VDDA VSS pfd_inv_lag
 XBR4 clk_ref_d r3 VDDA VSS pfd_inv_clk
 XBF3 f3 clk_fb VDDA VSS pfd_inv_lag
