@@ -56,7 +56,7 @@ Ports
      - VDDD
      - 4 bits for each slice, OFFSET[4i+3:4i] for slice i, static during
        conversion. Code 8 is the untrimmed state, and each code step delays
-       all four taps of the slice by about 1.7 ps.
+       all four taps of the slice.
    * - Q[31:0]
      - out
      - VDDD
@@ -81,11 +81,13 @@ periods. While the loop acquires, a guard holds UP whenever φ8 of one edge
 arrives after φ1 of the next, so the line never grows much beyond 8/7 of a
 period.
 
-The taps are numbered from φ0: tap 4i+k is element k of interval i. An ideal
-word is a circular run of 16 ones and 16 zeros. As the FREF edge moves later
-against CKV, the code rises by one every 13.02 ps and wraps from 31 to 0 once a
-period. Every tap presents true CKV, and each flip-flop compares its tap with
-an inverted copy made by a small local inverter.
+The taps are numbered from φ0: tap 4i+k is element k of interval i. A word
+holds one circular run of ones, shorter than half the word because each tap is
+high for less than half a CKV period. Only its ones-to-zeros boundary gives the
+code. As the FREF edge moves later against CKV, the code rises by one every
+13.02 ps and wraps from 31 to 0 once a period. Every tap presents true CKV,
+and each flip-flop compares its tap with an inverted copy made by a small
+local inverter.
 
 The coarse stages are NMOS pairs whose tail current the DLL sets through the
 V-to-I and VBN. A replica half-stage and its amplifier set the gate voltage
@@ -120,15 +122,18 @@ Limitations
 -----------
 
 - The DLL does not lock from a cold start at slow, where the loop stays
-  near 0.57 periods.
+  near 0.57 periods, nor at ff, -40 C, 1.32 V or ss, 85 C, 1.08 V. At slow,
+  started at its lock voltage, the loop drives VCTRL to 0 V and the line
+  stops.
 - At slow the fine line's slices do not run: their reset path is longer
   than P's low phase at ss, -40 C.
 - Power is above 6 mW at typical (7.11 mW in the sign-off run of commit
   70865c4).
 - The line does not yet hold every edge, and the converters their delay
   and duty cycle, down to a line of 1.3 periods at every corner.
-- The mismatch rows are not held yet, and the model, the calibration logic
-  and the drawn fine line are not built.
+- With mismatch, taps of some slices never toggle even at typical, so codes
+  are missing that no trim restores, and the mismatch rows are missed. The
+  model, the calibration logic and the drawn fine line are not built.
 
 The README lists every row with its figure, and ``signoff/pending`` the
 rows that are not met.

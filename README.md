@@ -31,7 +31,7 @@ The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run`
 | fine_step_mean, ps | 11.05 to 14.95 | no value (line 8.29 ps from one period) | no value (14.8 ps) | no value (9.12 ps) |
 | span_trimmed, ps | at most 1.5 | no value | no value | no value |
 | lock_time, cycles | at most 600 | 441 | no lock | 294 |
-| phase_error, ps | at most 3 | 5.55 | 177.7 | 0.30 |
+| phase_error, ps | at most 3 | 5.55 | 177.7 | under 3, not resolved at the bench's 20 ps step |
 | fundamental_lock, periods | 0.95 to 1.05 | 1.013 | 0.574 | 1.001 |
 | bias_start, ns | at most 250 | 31.7 | 46.6 | 25.2 |
 | amplifier_stability, degrees (worst loop) | at least 60 | 63.8 | 67.3 | 65.9 |
