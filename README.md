@@ -21,7 +21,7 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 5e8cbba on 2026-12-21 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF FAIL only because three rows of the pending list ran their keys into their reasons, so they covered nothing; every other failing row was on the list, and the keys are mended since. Its convert runs at typical and fast read 13.2 and 5.84 ps of line error during the sweep, so they gave no code figure, and its skew run at slow gave no aggregate figure. The commits after it change only the pending list, the README and the design documents. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 20109cd on 2026-12-21 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF OPEN, with every failing row on the pending list. The run of commit 5e8cbba, with the same circuits and benches, printed the same figures. Its convert runs at typical and fast read 13.2 and 5.84 ps of line error during the sweep, so they gave no code figure, and its skew run at slow gave no aggregate figure. The commits after it change only the pending list and the README. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The fine bench starts the loop near lock and counts its taps only while the line
 
 ## Time
 
-The sign-off run of commit 5e8cbba (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores) took 3,271 s of wall time and 18,840 s (314 CPU-minutes) of user time. Summed over each bench's runs from the run folders' times, the fine bench took 6,568 s (3 corners and 20 slow samples), convert 5,833 s, startup 2,380 s, skew 1,910 s, ready 1,549 s (18 runs), power 523 s, stage 229 s and stability 153 s. That is over the plan's 300 CPU-minutes, under its 60 minutes of wall time, and the specification's aim of 30 minutes is not met.
+The sign-off run of commit 20109cd (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores) took 1,422 s (23.7 minutes) of wall time and 7,782 s (130 CPU-minutes) of user time; for its first 6 minutes one ngspice run of the start-up bench outside it shared the machine. Summed over each bench's runs from the run folders' file times, the fine bench took 2,963 s (3 corners and 20 slow samples), convert 2,544 s, startup 876 s, skew 686 s, ready 547 s (18 runs), power 238 s, stage 84 s and stability 54 s. That is inside the plan's 300 CPU-minutes and 60 minutes of wall time and the specification's aim of 30 minutes. The same circuits and benches took 3,271 s of wall time and 18,840 s of user time in the sign-off run of commit 5e8cbba, and 2,997 s in CI's own run of commit 5106f9d, so the time depends on the machine, and on CI's machine the 30-minute aim is not met.
 
 ## Tools
 
