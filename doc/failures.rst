@@ -969,6 +969,18 @@ Data-dependent clock skew
    loaded the clock edge, 2.6 ps at first. Fix: a 2 um tail and 10/20 um leaf
    drivers, 0.26 to 0.94 ps.
 
+No ones in the sampled words (open)
+   In the convert bench of the sign-off run of commit 20109cd, with
+   sg13g2_buf_4 driving CKV and sg13g2_buf_2 driving FREF, every Q stayed
+   below 0.074 V at typical, 0.22 V at slow and 0.102 V at fast over the
+   whole run, so each of the 64 words read all zeros. At fast the line stood
+   within 5.84 ps of one period during the sweep. The bench saves P0, P8 and
+   Q only, so whether the taps toggled or the flip-flops did not resolve is
+   not known. In a hand run of a similar sweep, with sg13g2_inv_4 and
+   sg13g2_inv_2 as the drivers, the bias started in its running state and
+   VCTRL where the opened line spans one period, words held one run of ones
+   at typical and fast. Cause not found. Open.
+
 Benches
 -------
 
