@@ -21,7 +21,7 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 20109cd on 2026-12-21 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF OPEN, with every failing row on the pending list. The run of commit 5e8cbba, with the same circuits and benches, printed the same figures. In its convert runs every Q stayed below 0.25 V over the whole sweep at all three corners, so no word held a one and no corner gave a code figure; the line also stood up to 13.2 ps from one period during the sweep at typical and 144 ps at slow, and 5.84 ps at fast. Its skew run at slow gave no aggregate figure. The commits after it change only the pending list, the README, the datasheet and the design failures. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 20109cd on 2026-12-21 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF OPEN, with every failing row on the pending list. The run of commit 5e8cbba, with the same circuits and benches, printed the same figures. In the convert runs of commit 20109cd every Q stayed below 0.25 V over the whole sweep at all three corners, so no word held a one and no corner gave a code figure; the line also stood up to 13.2 ps from one period during the sweep at typical and 144 ps at slow, and 5.84 ps at fast. In both runs the skew bench at slow gave no aggregate figure. The commits after 20109cd change only the pending list, the README, the datasheet and the design failures. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
