@@ -11,13 +11,14 @@ guatap conversion sweep at trim code 8
 
 .param vdd=1.2 vddd=1.2
 
-* supplies through package resistance, with board decoupling
+* supplies through package resistance, with board decoupling; no net is named as a parameter,
+* as ngspice 45 cuts such a net from a subcircuit's 100th port on
 VA va 0 {vdd}
 RA va vdda 0.5
 CA vdda 0 100p
 VD vd 0 {vddd}
-RD vd vddd 0.5
-CD vddd 0 100p
+RD vd vddd_pin 0.5
+CD vddd_pin 0 100p
 
 * drivers and loads on supplies of their own
 VDRV vdrv 0 {vdd}
@@ -65,7 +66,7 @@ XQ29 ql29 q29 vdrvd 0 sg13g2_inv_1
 XQ30 ql30 q30 vdrvd 0 sg13g2_inv_1
 XQ31 ql31 q31 vdrvd 0 sg13g2_inv_1
 
-XTDC ckv fref vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd 0 0 0 vddd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vctrl vdda vddd 0 tdc
+XTDC ckv fref vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin 0 0 0 vddd_pin q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vctrl vdda vddd_pin 0 tdc
 
 * start value of vctrl: the control voltage at which the v-to-i carries the lock current,
 * found for this corner by a dc sweep of a copy of the v-to-i alone into a probe diode;

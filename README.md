@@ -61,7 +61,7 @@ The project needs these tools, as installed on the build machine: ngspice 45 wit
 |---|---|
 | `make` | runs the conversion sweep at the typical corner and prints its table |
 | `make check` | runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
-| `make test` | the tests alone |
+| `make test` | the tests alone, among them the listing of every bench deck expanded by ngspice, which must hold no node whose name is in braces (`python3 -m guatap.decks signoff/guatap.toml`) |
 | `make crossed` | the shortest benches at the crossed corners (ss at 85 C, ff at -40 C, tt at 1.08 V and 1.32 V), outside CI |
 
 `.ci/run` installs NumPy and pytest into a virtual environment inside the clone and calls `make check`.
@@ -72,7 +72,7 @@ The project needs these tools, as installed on the build machine: ngspice 45 wit
 |---|---|
 | `spice/` | one block a file: `bias`, `pfd` (with the start logic), `cp`, `cp_amp`, `vcdl`, `fine_line`, `sampler`, and the top level `tdc` |
 | `bench/` | ngspice benches: `convert`, `startup`, `fine` (with its generated trim schedule `fine_trims.sp`), `power`, `stability`, `ready`, `stage`, `skew`, `converter` |
-| `guatap/` | measurement scripts run after the benches (`convert`, `startup`, `fine`, `skew`), the fine bench's schedule generator `trims`, and the waveform reader they share |
-| `tests/` | pytest tests of the measurement scripts, inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `guatap/` | measurement scripts run after the benches (`convert`, `startup`, `fine`, `skew`), the fine bench's schedule generator `trims`, the waveform reader they share, and `decks`, which lists each bench deck expanded and names any node in braces |
+| `tests/` | pytest tests of the measurement scripts and of the bench decks' expansion, inputs in `tests/cases/` (among them a deliberate test bug for the conversion bench); planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures |
