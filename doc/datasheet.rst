@@ -124,14 +124,14 @@ Limitations
 - The DLL does not lock from a cold start at slow, where the loop stays
   near 0.57 periods, nor at ff, -40 C, 1.32 V or ss, 85 C, 1.08 V. At slow,
   started at its lock voltage, the loop does not hold lock: in the
-  conversion bench VCTRL ends the sweep at 0.99 V and the line strays up to
-  144 ps from one period (sign-off run of commit 20109cd); in a hand run with
-  inverter cells driving CKV and FREF and VCTRL started where the opened
-  line spans one period, it drives VCTRL to 0 V and the line stops.
-- In the conversion bench, with kit buffer cells driving CKV and FREF, every
-  Q stays below 0.25 V over the whole sweep at all three corners (sign-off
-  run of commit 20109cd), so no word holds a one and no code is read. The
-  cause is not found.
+  conversion bench it drives VCTRL from 0.579 V to 0.003 V and the line
+  stops (signoff sim of commit f776583).
+- In the conversion bench the line strays from one period during the sweep
+  by more than the sweep's 6.5 ps step, up to 14.3 ps at typical and
+  8.14 ps at fast (signoff sim of commit f776583), so the bench gives no
+  code figure. At typical the line's static error narrows the bin of
+  code 31, at the period wrap, below the sweep's 6.5 ps step, so a sweep
+  can skip code 31.
 - At slow the fine line's slices do not run: their reset path is longer
   than P's low phase at ss, -40 C.
 - Power is above 6 mW at typical (7.11 mW in the sign-off run of commit

@@ -8,7 +8,8 @@ Rows 1 to 12 come from that review, rows 13 to 15 from a second reading of the
 plan, and rows 16 to 19 from simulation of the first transistor cut, which
 changed parts of the plan and so are entered here as well. Rows 20 to 30 come
 from the review of the first transistor cut, and rows 31 to 42 from the
-review of the first current-mode cut and of the plan revised after it.
+review of the first current-mode cut and of the plan revised after it. Row
+43 comes from a fault of the conversion bench.
 
 Runs named below are benches of ``signoff/guatap.toml`` at the typical, slow
 and fast corners unless a corner is given.
@@ -419,3 +420,10 @@ whose covering run does not pass yet; ``signoff/pending`` holds the rows.
        README records the wall and user time of a whole run with each bench's
        share. The specification's 30-minute aim is not met.
      - the README's record of a whole run
+   * - 43
+     - The conversion bench named the digital supply net after a parameter,
+       and ngspice 45 left the sampler inside tdc unsupplied.
+     - high
+     - The net is renamed; every bench deck is listed expanded and must hold
+       no node in braces.
+     - tests/test_decks.py

@@ -412,7 +412,10 @@ Line stops below the lock point at slow (open)
    working window at slow is narrow and any undershoot of the loop ends it.
    With the unskewed converters the sign-off run of commit 1977278 ended the
    same way at slow (-0.13 periods). The stages keep switching there and the
-   converters lose the edges (next entry). Open.
+   converters lose the edges (next entry). The conversion bench at slow,
+   started at the VCTRL its DC search finds (0.579 V), ends the same way: the
+   loop drives VCTRL to 0.003 V and P0 and P8 have no edge after 167 ns
+   (signoff sim of commit f776583). Open.
 
 DC-coupled converter tried against the slow stop (open)
    Hand runs of the line alone at ss, 1.08 V, -40 C with VCTRL at 0.60 V
@@ -969,17 +972,22 @@ Data-dependent clock skew
    loaded the clock edge, 2.6 ps at first. Fix: a 2 um tail and 10/20 um leaf
    drivers, 0.26 to 0.94 ps.
 
-No ones in the sampled words (open)
-   In the convert bench of the sign-off run of commit 20109cd, with
-   sg13g2_buf_4 driving CKV and sg13g2_buf_2 driving FREF, every Q stayed
+No ones in the sampled words
+   In the convert bench of the sign-off run of commit 20109cd every Q stayed
    below 0.074 V at typical, 0.22 V at slow and 0.102 V at fast over the
-   whole run, so each of the 64 words read all zeros. At fast the line stood
-   within 5.84 ps of one period during the sweep. The bench saves P0, P8 and
-   Q only, so whether the taps toggled or the flip-flops did not resolve is
-   not known. In a hand run of a similar sweep, with sg13g2_inv_4 and
-   sg13g2_inv_2 as the drivers, the bias started in its running state and
-   VCTRL where the opened line spans one period, words held one run of ones
-   at typical and fast. Cause not found. Open.
+   whole run, so each of the 64 words read all zeros. Cause: the bench, not
+   the circuit. It named the macro's digital supply net vddd, which is also
+   a parameter of the deck, and ngspice 45 put the pins of that net inside
+   tdc, whose VDDD is the 102nd of its 103 ports, on a separate node named
+   {vddd}: 332 device lines of the sampler sat on it in the expanded listing,
+   so the sampler had no supply. A deck of resistors alone shows the same
+   on a subcircuit's 100th port, but not with the kit's models loaded, so
+   the port's place alone does not decide it. Fix: the net is vddd_pin, and
+   a test lists every bench deck expanded and fails on any node in braces
+   (commit f776583). With the sampler supplied, the words of the typical
+   and fast records hold runs of 6 to 10 ones (signoff sim of commit
+   f776583, decoded by hand), all but two at typical with a single
+   ones-to-zeros boundary (see "Line wander during the conversion sweep").
 
 Benches
 -------
@@ -1099,7 +1107,15 @@ Line wander during the conversion sweep (open)
    largest from 156 to 171 ns, so the bench gave no code figure. The fine
    bench, with the same loop and the sampler's inputs but no FREF, held
    2.4 ps. The sampler's 32 local tap inverters sit on VDDA and its clock
-   tree on VDDD; which path moves the line is not found yet.
+   tree on VDDD; which path moves the line is not found yet. In that run,
+   and up to commit f776583, the bench left the sampler unsupplied (see "No
+   ones in the sampled words"). With it supplied (signoff sim of commit
+   f776583) the line stood -5.6 to +14.3 ps from one period over the sweep
+   at typical, +3.8 ps on average, and up to 8.14 ps at fast, so the bench
+   gave no code figure. Decoded by hand regardless of the line, the typical
+   record held 31 codes: code 31, at the period wrap, never appeared, and in
+   two words tap 31 read 0 between ones at tap 30 and tap 0. The fast record
+   held all 32 codes with no backstep.
 
 Start finder's operating point with the new lock current
    With the V-to-I's quarter-current branch the lock current at typical

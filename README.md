@@ -21,12 +21,12 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 20109cd on 2026-12-21 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF OPEN, with every failing row on the pending list. The run of commit 5e8cbba, with the same circuits and benches, printed the same figures. In the convert runs of commit 20109cd every Q stayed below 0.25 V over the whole sweep at all three corners, so no word held a one and no corner gave a code figure; the line also stood up to 13.2 ps from one period during the sweep at typical and 144 ps at slow, and 5.84 ps at fast. In both runs the skew bench at slow gave no aggregate figure. The commits after 20109cd change only the pending list, the README, the datasheet and the design failures. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 20109cd on 2026-12-21 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF OPEN, with every failing row on the pending list. The run of commit 5e8cbba, with the same circuits and benches, printed the same figures. In both runs the skew bench at slow gave no aggregate figure. The conversion bench of those runs left the sampler unsupplied, so its rows come instead from signoff sims of commit f776583, which supplies it, one corner each: the line stood up to 14.3 ps from one period during the sweep at typical and 8.14 ps at fast, over the bench's 6.5 ps, and at slow the loop drove VCTRL from 0.579 V to 0.003 V and the line stopped, so no corner gave a code figure. Decoded by hand regardless of the line, the fast record holds all 32 codes with no backstep, and the typical record 31, without code 31 at the period wrap, and two words with a second boundary there. The commits after 20109cd change only that bench, a test of the benches' expansion, the pending list, the README, the datasheet, the design review and the design failures. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| codes_typical, distinct codes over the sweep | at least 32 | no value | | |
-| monotonic, backsteps | 0 | no value | no value (line 144 ps from one period) | no value |
+| codes_typical, distinct codes over the sweep | at least 32 | no value (line 14.3 ps from one period) | | |
+| monotonic, backsteps | 0 | no value (line 14.3 ps from one period) | no value (line stopped) | no value (line 8.14 ps from one period) |
 | power, mW | at most 6 | 7.10 | | |
 | fine_step_mean, ps | 11.05 to 14.95 | no value (line 8.29 ps from one period) | no value (14.8 ps) | no value (9.12 ps) |
 | span_trimmed, ps | at most 1.5 | no value | no value | no value |
@@ -49,7 +49,7 @@ The fine bench starts the loop near lock and counts its taps only while the line
 
 ## Time
 
-The sign-off run of commit 20109cd (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores) took 1,422 s (23.7 minutes) of wall time and 7,782 s (130 CPU-minutes) of user time; for its first 6 minutes one ngspice run of the start-up bench outside it shared the machine. Summed over each bench's runs from the run folders' file times, the fine bench took 2,963 s (3 corners and 20 slow samples), convert 2,544 s, startup 876 s, skew 686 s, ready 547 s (18 runs), power 238 s, stage 84 s and stability 54 s. That is inside the plan's 300 CPU-minutes and 60 minutes of wall time and the specification's aim of 30 minutes. The same circuits and benches took 3,271 s of wall time and 18,840 s of user time in the sign-off run of commit 5e8cbba, and 2,997 s in CI's own run of commit 5106f9d, so the time depends on the machine, and on CI's machine the 30-minute aim is not met.
+The sign-off run of commit 20109cd (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores) took 1,422 s (23.7 minutes) of wall time and 7,782 s (130 CPU-minutes) of user time; for its first 6 minutes one ngspice run of the start-up bench outside it shared the machine. Summed over each bench's runs from the run folders' file times, the fine bench took 2,963 s (3 corners and 20 slow samples), convert 2,544 s, startup 876 s, skew 686 s, ready 547 s (18 runs), power 238 s, stage 84 s and stability 54 s. That is inside the plan's 300 CPU-minutes and 60 minutes of wall time and the specification's aim of 30 minutes. The same circuits and benches took 3,271 s of wall time and 18,840 s of user time in the sign-off run of commit 5e8cbba, and 2,997 s in CI's own run of commit 5106f9d, so the time depends on the machine, and on CI's machine the 30-minute aim is not met. The conversion bench of commit f776583, with the sampler supplied, took 650 s at typical, 588 s at slow and 778 s at fast of user time in its three signoff sims, run side by side, against 2,544 s for its three corners in the run of commit 20109cd.
 
 ## Tools
 
