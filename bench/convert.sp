@@ -12,7 +12,7 @@ guatap conversion sweep at trim code 8
 .param vdd=1.2 vddd=1.2
 
 * supplies through package resistance, with board decoupling; no net is named as a parameter,
-* as ngspice 45 cuts such a net from a subcircuit's 100th port on
+* as ngspice 45 can cut such a net from a subcircuit (seen on the 100th port and later ones)
 VA va 0 {vdd}
 RA va vdda 0.5
 CA vdda 0 100p

@@ -1,9 +1,11 @@
 """Expands bench decks with ngspice and finds nodes whose names are in braces.
 
-ngspice 45 puts a net whose name is also a parameter's on a separate node named {NAME}
-where that net reaches a subcircuit's 100th port or a later one, so that the pin is left
-unconnected. The expanded netlist (listing e) shows such a node by its braces; a deck free
-of the fault expands with no braces at all.
+ngspice 45 can put a net whose name is also a parameter's on a separate node named {NAME}
+where that net reaches a subcircuit's port, so that the pin is left unconnected. It was seen
+on the 100th port and later ones, and not on every such port: a small deck shows it alone
+but not with the kit's models loaded. So each deck is listed as sign-off runs it. The
+expanded netlist (listing e) shows such a node by its braces; a deck free of the fault
+expands with no braces at all.
 
     python3 -m guatap.decks signoff/guatap.toml       every deck of the configuration's benches
     python3 -m guatap.decks bench/convert.sp ... --param vdd=1.2    the decks named
@@ -109,13 +111,14 @@ def expand(deck, pdk_root, workdir, params=None, timeout=300):
     except subprocess.TimeoutExpired:
         raise DeckError(f"ngspice took more than {timeout} s to list {deck}") from None
     output = done.stdout + done.stderr
-    tail = "\n".join(output.splitlines()[-12:])
+    lines = output.splitlines()
+    tail = "\n".join(lines[-12:])
     if done.returncode != 0:
         raise DeckError(f"ngspice exited {done.returncode} on {deck}:\n{tail}")
-    errors = [line for line in output.splitlines() if re.match(r"\s*error\b", line, re.I)]
+    errors = [line for line in lines if re.match(r"\s*error\b", line, re.I)]
     if errors:
         raise DeckError(f"ngspice reported errors on {deck}: {errors[0]}")
-    if "Circuit:" not in output or not any(LISTED.match(line) for line in output.splitlines()):
+    if "Circuit:" not in output or not any(LISTED.match(line) for line in lines):
         raise DeckError(f"ngspice gave no expanded listing of {deck}:\n{tail}")
     return output
 

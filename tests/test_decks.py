@@ -143,9 +143,9 @@ def test_main_exit_codes(tmp_path, capsys):
     assert main([str(config)]) == 1
 
 
-def test_project_decks_have_no_braced_nodes():
+def test_project_decks_have_no_braced_nodes(monkeypatch):
     """every deck of the sign-off configuration, at its typical corner's parameters"""
-    os.chdir(ROOT)
+    monkeypatch.chdir(ROOT)
     decks, params = config_decks("signoff/guatap.toml")
     assert "bench/convert.sp" in decks and params["vddd"] == 1.2
     assert check([(deck, params) for deck in decks], PDK_ROOT) == 0
