@@ -21,7 +21,7 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 20109cd on 2026-12-21 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF OPEN, with every failing row on the pending list. The run of commit 5e8cbba, with the same circuits and benches, printed the same figures. In both runs the skew bench at slow gave no aggregate figure. The conversion bench of those runs left the sampler unsupplied, so its rows come instead from signoff sims of commit f776583, which supplies it, one corner each: the line stood up to 14.3 ps from one period during the sweep at typical and 8.14 ps at fast, over the bench's 6.5 ps, and at slow the loop drove VCTRL from 0.579 V to 0.003 V and the line stopped, so no corner gave a code figure. Decoded by hand regardless of the line, the fast record holds all 32 codes with no backstep, and the typical record 31, without code 31 at the period wrap, and two words with a second boundary there. The commits after 20109cd change only that bench, a test of the benches' expansion, the pending list, the README, the datasheet, the design review and the design failures. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 59d24c2 on 2026-12-22 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF OPEN, with every failing row on the pending list. The runs of commits 20109cd and 5e8cbba printed the same figures, except in the conversion bench, which left the sampler unsupplied before commit f776583. In the run of 59d24c2 the conversion bench's line stood up to 14.3 ps from one period during the sweep at typical and 8.14 ps at fast, over the bench's 6.5 ps, and at slow the loop drove VCTRL from 0.579 V to 0.003 V and the line stopped, so no corner gave a code figure; signoff sims of commit f776583, one corner each, printed the same. Decoded by hand regardless of the line, the fast record of those sims holds all 32 codes with no backstep, and the typical record 31, without code 31 at the period wrap, and two words with a second boundary there. The skew bench at slow gave no aggregate figure. The commits after 59d24c2 change only comments, the decks test's code, the README and the pending list's ci_time reason. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The fine bench starts the loop near lock and counts its taps only while the line
 
 ## Time
 
-The sign-off run of commit 20109cd (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores) took 1,422 s (23.7 minutes) of wall time and 7,782 s (130 CPU-minutes) of user time; for its first 6 minutes one ngspice run of the start-up bench outside it shared the machine. Summed over each bench's runs from the run folders' file times, the fine bench took 2,963 s (3 corners and 20 slow samples), convert 2,544 s, startup 876 s, skew 686 s, ready 547 s (18 runs), power 238 s, stage 84 s and stability 54 s. That is inside the plan's 300 CPU-minutes and 60 minutes of wall time and the specification's aim of 30 minutes. The same circuits and benches took 3,271 s of wall time and 18,840 s of user time in the sign-off run of commit 5e8cbba, and 2,997 s in CI's own run of commit 5106f9d, so the time depends on the machine, and on CI's machine the 30-minute aim is not met. The conversion bench of commit f776583, with the sampler supplied, took 650 s at typical, 588 s at slow and 778 s at fast of user time in its three signoff sims, run side by side, against 2,544 s for its three corners in the run of commit 20109cd.
+The sign-off run of commit 59d24c2 (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores, nothing else running) took 1,141 s (19.0 minutes) of wall time and 6,302 s (105 CPU-minutes) of user time. Summed over each bench's runs from the run folders' file times, the fine bench took 2,129 s (3 corners and 20 slow samples), convert 2,005 s, startup 720 s, skew 579 s, ready 475 s (18 runs), power 183 s, stage 74 s and stability 46 s; the tests took 64 s. That is inside the plan's 300 CPU-minutes and 60 minutes of wall time and the specification's aim of 30 minutes. The same circuits took 3,271 s of wall time and 18,840 s of user time in the sign-off run of commit 5e8cbba, 2,997 s in CI's own run of commit 5106f9d and 1,333 s in CI's own run of commit c0261ce, so the time depends on the machine.
 
 ## Tools
 
