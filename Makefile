@@ -19,13 +19,33 @@ signoff:
 
 check: test signoff
 
-# each block's shortest bench once at the crossings of the specification's ranges, outside CI
-CROSSED := stage stability fine
+# each block's shortest bench and the start-up at the crossings of the specification's ranges,
+# and the start-up variants at typical, outside CI
+CROSSED_CONFIG := crossed/guatap_crossed.toml
+CROSSED_BENCHES := stage stability fine startup
+CROSSINGS := ss_85c ff_m40c tt_1v08 tt_1v32 tt_rc_wcs tt_rc_bcs
+STARTS := startup_pause startup_vbp_high startup_vbp_low
+
+# temp=27 replaces the stage row's own -40 and 85 C, so the typical crossings run at 27 C
+CROSSING_ss_85c := --corner slow --at temp=85
+CROSSING_ff_m40c := --corner fast --at temp=-40
+CROSSING_tt_1v08 := --corner typical --at vdd=1.08 --at vddd=1.08 --at temp=27
+CROSSING_tt_1v32 := --corner typical --at vdd=1.32 --at vddd=1.32 --at temp=27
+CROSSING_tt_rc_wcs := --corner typical_rc_wcs --at temp=27
+CROSSING_tt_rc_bcs := --corner typical_rc_bcs --at temp=27
+
+.PHONY: $(CROSSINGS:%=crossed-%) $(STARTS:%=crossed-%)
+
+# each job is one signoff sim on one core, and at most four jobs run at a time. -k lets every
+# job finish and still fails the target if any of them failed.
 crossed:
-	signoff sim signoff/guatap.toml $(CROSSED) --samples 0 --corner slow --at temp=85 --out build/crossed/ss_85c
-	signoff sim signoff/guatap.toml $(CROSSED) --samples 0 --corner fast --at temp=-40 --out build/crossed/ff_m40c
-	signoff sim signoff/guatap.toml $(CROSSED) --samples 0 --corner typical --at vdd=1.08 --at vddd=1.08 --out build/crossed/tt_1v08
-	signoff sim signoff/guatap.toml $(CROSSED) --samples 0 --corner typical --at vdd=1.32 --at vddd=1.32 --out build/crossed/tt_1v32
+	$(MAKE) --no-print-directory -k -j 4 --output-sync=target $(CROSSINGS:%=crossed-%) $(STARTS:%=crossed-%)
+
+$(CROSSINGS:%=crossed-%): crossed-%:
+	signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) -j 1 --samples 0 $(CROSSING_$*) --out build/crossed/$*
+
+$(STARTS:%=crossed-%): crossed-%:
+	signoff sim $(CROSSED_CONFIG) $* -j 1 --corner typical --out build/crossed/$*
 
 clean:
 	rm -rf build

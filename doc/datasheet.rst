@@ -122,10 +122,15 @@ Limitations
 -----------
 
 - The DLL does not lock from a cold start at slow, where the loop stays
-  near 0.57 periods, nor at ff, -40 C, 1.32 V or ss, 85 C, 1.08 V. At slow,
-  started at its lock voltage, the loop does not hold lock: in the
-  conversion bench it drives VCTRL from 0.579 V to 0.003 V and the line
-  stops (signoff sim of commit f776583).
+  near 0.57 periods, nor at ss, 85 C, 1.08 V, ff, -40 C, 1.32 V, at typical
+  transistors with bcs resistors and capacitors, or with VBP started at
+  VDDA (``make crossed`` on commit afb0cdb). At slow, started at its lock
+  voltage, the loop does not hold lock: in the conversion bench it drives
+  VCTRL from 0.579 V to 0.003 V and the line stops (signoff sim of commit
+  f776583). At slow the PFD's flip-flops toggle only while P is high for
+  43 to 61 % of the period, and the converters' duty cycle runs from 46 %
+  at the clamp to 61 % near lock (hand runs), so the start pairs the wrong
+  edges and near lock the PFD does not fire.
 - In the conversion bench the line strays from one period during the sweep
   by more than the sweep's 6.5 ps step, up to 14.3 ps at typical and
   8.14 ps at fast (signoff sim of commit f776583), so the bench gives no

@@ -9,7 +9,8 @@ plan, and rows 16 to 19 from simulation of the first transistor cut, which
 changed parts of the plan and so are entered here as well. Rows 20 to 30 come
 from the review of the first transistor cut, and rows 31 to 42 from the
 review of the first current-mode cut and of the plan revised after it. Row
-43 comes from a fault of the conversion bench.
+43 comes from a fault of the conversion bench, and row 44 from hand runs of
+the loop at the slow corner.
 
 Runs named below are benches of ``signoff/guatap.toml`` at the typical, slow
 and fast corners unless a corner is given.
@@ -287,7 +288,8 @@ whose covering run does not pass yet; ``signoff/pending`` holds the rows.
      - high
      - An NMOS parks VBP at VSS (loads fully on) while READY is low.
      - startup ``line_periods`` at every corner; the crossed-corner starts
-       with VBP at VDDA and 0 V are not built (open)
+       with VBP at VDDA and at 0 V (``make crossed``): no lock with VBP at
+       VDDA (open)
    * - 27
      - A single-ended converter never switched at slow and carried about 2 ps
        of timing error.
@@ -427,3 +429,12 @@ whose covering run does not pass yet; ``signoff/pending`` holds the rows.
      - The net is renamed; every bench deck is listed expanded and must hold
        no node in braces.
      - tests/test_decks.py
+   * - 44
+     - At ss, 1.08 V, -40 C the PFD's single-phase flip-flops toggle only
+       while P is high for 43 to 61 % of the period, and the converters'
+       duty cycle runs from 46 % at the clamp to 61 % near lock.
+     - high
+     - None yet. Eight changes to the flip-flops and their clocks were tried
+       (design failures, PFD flip-flops outside their clock duty window at
+       slow).
+     - startup and convert at slow (open)

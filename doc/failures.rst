@@ -415,7 +415,9 @@ Line stops below the lock point at slow (open)
    converters lose the edges (next entry). The conversion bench at slow,
    started at the VCTRL its DC search finds (0.579 V), ends the same way: the
    loop drives VCTRL to 0.003 V and P0 and P8 have no edge after 167 ns
-   (signoff sim of commit f776583). Open.
+   (signoff sim of commit f776583). A hand run of that deck shows the PFD
+   firing on no edge near lock, so the loop is open from the start of the
+   sweep ("PFD flip-flops outside their clock duty window at slow"). Open.
 
 DC-coupled converter tried against the slow stop (open)
    Hand runs of the line alone at ss, 1.08 V, -40 C with VCTRL at 0.60 V
@@ -519,6 +521,87 @@ Slow corner can't lock (open)
    twice the width with sixteen-fold starving devices still took 445 ps, and
    minimum side loads 444 ps. The bare inverter chain is 1.59 times slower
    there than at typical. Not fixed.
+
+PFD flip-flops outside their clock duty window at slow (open)
+   Both slow-corner failures of the loop come from the PFD's true
+   single-phase flip-flops (``pfd_flop``: the toggles that pick every second
+   edge, the settle counter and the guard's sampler), which work only while
+   their clock's duty cycle stays inside a narrow window. In a toggle bench
+   at ss, 1.08 V, -40 C (a flip-flop with D tied to Q, clocked at 2.4 GHz
+   through the PFD's real input chain from a P driven by two converter
+   drivers), the flip-flop toggled on every edge only while P was high for
+   180 to 255 ps of the 416.7 ps period (43 to 61 %). Below, the rising Q
+   (145 ps after the clock) does not finish before the clock falls and
+   precharges y. Above, the low phase is too short for x to charge through
+   its two stacked 1 um PMOS. The converters' duty cycle at slow moves with
+   the line current, from about 46 % (P0) and 50 % (P8) at the V-to-I's
+   clamp to 58 to 61 % near lock.
+
+   At the clamp: the start-up bench at slow (signoff sim of commit afb0cdb)
+   read the sign-off figures, 0.574 periods, 177.65 ps and VCTRL at
+   0.960 V. In a hand rerun of that deck with the PFD's nodes saved, the
+   reference flip-flop skipped the first P0 edge after arming, DN stayed on
+   for 4 ns while the toggle go_ref missed a clock edge at 98.85 ns, and
+   from 105.6 ns on the reference side fired 233 ps before the feedback side
+   on every comparison: P0 of one CKV edge was compared with P8 of the same
+   edge, so UP won and VCTRL stalled near 0.96 V with the line at its
+   shortest. P0, P1 and P8 of that run, replayed through PWL sources into
+   the PFD alone, made the toggle go_fb miss a clock edge whose high phase
+   at the flip-flop lasted 164 ps: x crossed mid-rail 89 ps before the edge,
+   y fell 124 ps after it and was precharged again before Q moved. With a
+   10 ps time step in place of 20 ps the same deck kept the right pairing
+   and VCTRL fell to 0.81 V by 130 ns, so the start sits on the edge of the
+   window.
+
+   Near lock: a hand run of the conversion bench at slow (the deck of the
+   signoff sim of commit f776583, run for 120 ns with the PFD's nodes
+   saved) armed the PFD by 10 ns, but neither flip-flop fired in the whole
+   run. P0 was high 243 ps (58 %) and P8 254 ps (61 %). The loop was open,
+   VCTRL stayed at its start value of 0.579 V and the line within about
+   11 ps of one period up to 120 ns. The fall of VCTRL to 0.003 V that the
+   signoff sim showed later in its 196 ns was not simulated in this run.
+
+   Tried in the toggle bench at slow, with P's high time swept from 150 to
+   270 ps, and in a bench of the PFD alone with P0, P1 and P8 from pulse
+   sources through converter drivers:
+
+   1. x pull-up, y discharge and Q pull-up at 2 um, clock driver at
+      3/1.5 um: correct only from 215 to 240 ps. The larger devices load the
+      clock, and a faster Q pulls x down sooner through D.
+   2. Q pull-up at 2 um alone, or with the y discharge at 1.5 or 2 um:
+      180 to 225 ps at best, against 180 to 255 ps as drawn.
+   3. An asymmetric lag inverter (0.8/0.5, 0.7/0.6, 0.6/0.7 and 0.5/1 um)
+      moved the window down by up to about 40 ps and made it narrower.
+   4. Three small inverters as the lag: the clock kept its full swing at
+      170 ps of P high time (152 ps high at the flip-flops), but the lag grew
+      from 154 to 236 to 250 ps and the PFD alone still failed there.
+   5. A static master-slave flip-flop with transmission gates: 164 and
+      252 ps from clock to Q, and the PFD alone failed at 208 ps.
+   6. A clocked-inverter master-slave flip-flop: it toggled on every second
+      clock edge only, because its loop is longer than one period at slow.
+   7. A clock regenerator set by the rising edge and reset four inverters
+      later gave a high phase of 175 ps at typical and 126 ps at fast
+      whatever P's duty cycle, but at slow it never completed a cycle (its
+      output's low level stayed at 0.1 to 0.5 V).
+   8. D taken from Q through two small inverters, with and without the
+      larger devices of 1 and 2: no wider window.
+
+   The PFD needs a clocking scheme that does not depend on P's duty cycle
+   at slow, where a gate takes about 60 ps. Open.
+
+Start-up at the crossed corners (open)
+   In the one run of ``make crossed`` on commit afb0cdb (Crossed corners)
+   the start-up did not lock at ss, 85 C, 1.08 V (the line at 0.660
+   periods, 141.73 ps from one period, VCTRL at 1.077 V), at ff, -40 C,
+   1.32 V (0.182 periods, 340.72 ps, 1.316 V), at tt with bcs resistors and
+   capacitors (0.371 periods, 262.16 ps, 1.196 V) or at typical with VBP
+   started at VDDA (0.399 periods, 250.58 ps, 1.197 V, after a longest line
+   of 1.271 periods during acquisition). In each run VCTRL stayed near VDDA
+   with the line short, as at slow, where the PFD paired the wrong edges.
+   The PFD's nodes were not saved in these runs, so their cause is not
+   shown. At ff, -40 C the line at the clamp is 0.182 periods, far shorter
+   than the 0.56 periods for which the start logic's arming delays were
+   set. Open.
 
 Current-mode coarse line
 ------------------------
@@ -851,7 +934,11 @@ Static phase error at typical after the arming changes (open)
    0.38 and 0.30 ps. In a held PFD and pump bench the equal clock loads
    with the driven load enable moved typical from +0.07 to +3.67 ps and
    the 1.5 um switches then to +2.7 ps, and no knob tried there (DN switches of 0.3 and 0.8 um, 0.75 um more NMOS on
-   clk_fb, 2/1 um idle-side drivers) moved typical more than slow. Open.
+   clk_fb, 2/1 um idle-side drivers) moved typical more than slow. The
+   start-up variants of ``make crossed`` on commit afb0cdb read 5.53 ps with
+   the ramp paused at 0.9 V and 5.55 ps with VBP started at 0 V, and the
+   crossings at typical 0.42 ps at 1.08 V, 1.52 ps at 1.32 V and 2.17 ps
+   with wcs resistors and capacitors. Open.
 
 Wider UP switches and the stability bench
    With the pump's UP switches and their replica at 1.5 um, which nulled
@@ -1124,6 +1211,19 @@ Start finder's operating point with the new lock current
    fine deck's transient operating point failed ("timestep too small"),
    while 63 and 72 uA converged (hand runs). The benches use 63 uA. The
    operating point stays fragile at a few start values. Open.
+
+Fine bench and stability bench at the crossed corners (open)
+   In the run of ``make crossed`` on commit afb0cdb the fine bench's DC
+   search for VCTRL's start value stopped with "timestep too small" at node
+   vdda at ss, 85 C (at 0.31 V) and at tt with bcs resistors and capacitors
+   (at its first point, 0.3 V), so those runs were void. At ff, -40 C the
+   line stood 12.28 ps from one period, at tt, 1.08 V 6.68 ps and at
+   tt, 1.32 V 15.53 ps, over the bench's 6.5 ps, so they gave no step
+   figure. Only tt with wcs resistors and capacitors gave one (13.57 ps mean
+   step, 1.25 ps trimmed span error, 14.07 ps reach). At ff, -40 C the
+   stability bench's operating point converged only through ngspice's
+   transient fallback and no 0 dB crossing was found, so it gave no phase
+   margin. Open.
 
 Measurement scripts
 -------------------

@@ -47,6 +47,8 @@ stage_fastest (project row) read 28.3 and 32.9 ps at slow, -40 C and 85 C (limit
 
 The fine bench starts the loop near lock and counts its taps only while the line is within 6.5 ps of one period. In this run the line stood 8.29 ps from one period at typical, so the fine figures come from an earlier run: in a signoff sim of commit 900d19a's fine line at typical the step was 13.00 ps, the trimmed span error 0.50 ps, the span trim step 1.86 ps with a reach of 13.4 ps, and the offset trim reach 12.4 ps. At slow the slices do not run, and the loop does not lock from a cold start. Every row not met stands in `signoff/pending`.
 
+The crossings of the specification's ranges ran once, outside CI, in `make crossed` on commit afb0cdb. The start-up locked at typical transistors at 1.08 V and at 1.32 V, with wcs resistors and capacitors, with the ramp paused at 0.9 V and with VBP started at 0 V, and did not lock at ss, 85 C, at ff, -40 C, with bcs resistors and capacitors or with VBP started at VDDA. Only the crossing with wcs resistors and capacitors met every row it ran. The figures are in Crossed corners. Hand runs at slow trace the slow corner's missing lock to the PFD's flip-flops, which work only over part of the converters' duty range there (design failures, PFD flip-flops outside their clock duty window at slow).
+
 ## Time
 
 The sign-off run of commit 59d24c2 (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores, nothing else running) took 1,141 s (19.0 minutes) of wall time and 6,302 s (105 CPU-minutes) of user time. Summed over each bench's runs from the run folders' file times, the fine bench took 2,129 s (3 corners and 20 slow samples), convert 2,005 s, startup 720 s, skew 579 s, ready 475 s (18 runs), power 183 s, stage 74 s and stability 46 s; the tests took 64 s. That is inside the plan's 300 CPU-minutes and 60 minutes of wall time and the specification's aim of 30 minutes. The same circuits took 3,271 s of wall time and 18,840 s of user time in the sign-off run of commit 5e8cbba, 2,997 s in CI's own run of commit 5106f9d and 1,333 s in CI's own run of commit c0261ce, so the time depends on the machine.
@@ -62,7 +64,7 @@ The project needs these tools, as installed on the build machine: ngspice 45 wit
 | `make` | runs the conversion sweep at the typical corner and prints its table |
 | `make check` | runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make test` | the tests alone, among them the listing of every bench deck expanded by ngspice, which must hold no node whose name is in braces (`python3 -m guatap.decks signoff/guatap.toml`) |
-| `make crossed` | the shortest benches at the crossed corners (ss at 85 C, ff at -40 C, tt at 1.08 V and 1.32 V), outside CI |
+| `make crossed` | the stage, stability, fine and start-up benches at the crossed corners (ss at 85 C, ff at -40 C, tt at 1.08 V and at 1.32 V, tt with wcs and with bcs resistors and capacitors) and the start-up variants at typical (a ramp that pauses at 0.9 V, VBP started at VDDA and at 0 V), at most four runs at a time, outside CI, with the results in Crossed corners |
 
 `.ci/run` installs NumPy and pytest into a virtual environment inside the clone and calls `make check`.
 
@@ -71,8 +73,9 @@ The project needs these tools, as installed on the build machine: ngspice 45 wit
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: `bias`, `pfd` (with the start logic), `cp`, `cp_amp`, `vcdl`, `fine_line`, `sampler`, and the top level `tdc` |
-| `bench/` | ngspice benches: `convert`, `startup`, `fine` (with its generated trim schedule `fine_trims.sp`), `power`, `stability`, `ready`, `stage`, `skew`, `converter` |
+| `bench/` | ngspice benches: `convert`, `startup`, `fine` (with its generated trim schedule `fine_trims.sp`), `power`, `stability`, `ready`, `stage`, `skew`, `converter`, and the start-up variants `startup_pause`, `startup_vbp_high` and `startup_vbp_low`, which share `startup_circuit.sp` with `startup` |
 | `guatap/` | measurement scripts run after the benches (`convert`, `startup`, `fine`, `skew`), the fine bench's schedule generator `trims`, the waveform reader they share, and `decks`, which lists each bench deck expanded and names any node in braces |
 | `tests/` | pytest tests of the measurement scripts and of the bench decks' expansion, inputs in `tests/cases/` (among them a deliberate test bug for the conversion bench); planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review table, design failures |
+| `crossed/` | the configuration of `make crossed`, which adds to the sign-off configuration two corners of typical transistors with wcs or bcs resistors and capacitors, the start-up variants and their rows |
+| `doc/` | datasheet, design review table, design failures, crossed-corner results |
