@@ -598,10 +598,19 @@ Start-up at the crossed corners (open)
    started at VDDA (0.399 periods, 250.58 ps, 1.197 V, after a longest line
    of 1.271 periods during acquisition). In each run VCTRL stayed near VDDA
    with the line short, as at slow, where the PFD paired the wrong edges.
-   The PFD's nodes were not saved in these runs, so their cause is not
-   shown. At ff, -40 C the line at the clamp is 0.182 periods, far shorter
-   than the 0.56 periods for which the start logic's arming delays were
-   set. Open.
+   The PFD's nodes were not saved in these runs.
+
+   A hand rerun of the ff, -40 C start-up deck to 120 ns, with the PFD's
+   nodes saved, shows the cause there. The line at the clamp was 0.19
+   periods (P8 78.5 ps after P0, P1 about 15 ps after it, P0 high 175 ps).
+   The start logic's arming delays were set for a shortest line of 0.56
+   periods at slow, and here arm_r rose at 45.497 ns, together with the
+   clk_fb_d edge of the arming edge's P8, so the toggle go_fb began counting
+   one edge late, in step with go_1. The guard then read the line as longer
+   than 8/7 of a period: in_range fell at 46.0 ns and stayed low, the
+   feedback flip-flop was blocked after one firing, UP stayed on and VCTRL
+   stayed at 1.316 V to the end of the run. The other three crossings have
+   no such rerun. Open.
 
 Current-mode coarse line
 ------------------------
