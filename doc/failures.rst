@@ -609,8 +609,27 @@ Start-up at the crossed corners (open)
    one edge late, in step with go_1. The guard then read the line as longer
    than 8/7 of a period: in_range fell at 46.0 ns and stayed low, the
    feedback flip-flop was blocked after one firing, UP stayed on and VCTRL
-   stayed at 1.316 V to the end of the run. The other three crossings have
-   no such rerun. Open.
+   stayed at 1.316 V to the end of the run. Fix: the lag inverter of arm_r
+   became an ordinary inverter and its 2 um gate load was removed, so arm_r
+   comes earlier at every corner. In runs of the PFD alone with pulse
+   sources the right edges were then paired down to a line of 55 ps at
+   ff, -40 C (70 ps before), and with the line at 0.57 and 1.01 to 1.06
+   periods at slow, at typical and at fast. With it the start-up at ff,
+   -40 C locked in 577 cycles at 1.014 periods, with a phase error of
+   5.74 ps, over the 3 ps row (signoff sim of the crossing), and the
+   start-up and ready benches at slow, typical and fast printed the
+   figures of the sign-off run of commit 59d24c2 (signoff sims).
+
+   With typical transistors and bcs resistors and capacitors the start-up
+   still does not lock with this fix (0.372 periods, 261.49 ps, VCTRL at
+   1.119 V, signoff sim). A hand rerun with the PFD's nodes saved shows a
+   different slip there: the first comparison after arming paired the right
+   edges, but one period later the reference flip-flop fired on a P0 edge
+   that its toggle had marked to skip (at 64.07 ns, 97 ps after the reset
+   that followed its first firing), and from then on it fired about 580 ps
+   before the feedback side, so UP won and VCTRL stalled near 1.10 V. The
+   cause of the extra firing is not shown. The start-ups at ss, 85 C and
+   with VBP started at VDDA were not rerun. Open.
 
 Current-mode coarse line
 ------------------------

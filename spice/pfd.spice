@@ -55,11 +55,12 @@ XDGN VSS clk_1 VSS VSS sg13_lv_nmos w=5u l=0.13u
 XARM clk_ref settled settled_bb arm_b VDDA VSS pfd_set
 XARMI arm arm_b VDDA VSS pfd_inv_out
 
-* the reference side and the p1 and p8 counters take arm through two gates of about the clocks' delay,
-* so the arming p0 edge, and near lock the p8 edge before it, reach them first and are skipped
-XAR1 arm_rb arm VDDA VSS pfd_inv_lag
+* the reference side and the p1 and p8 counters take arm through two gates, so the arming p0 edge,
+* and near lock the p8 edge before it, reach them first and are skipped. arm_r must still beat p8
+* of the arming edge on the shortest line, 0.19 periods at ff, -40 c: with a lag inverter and a
+* 2 um load there it tied with that edge and the start paired the wrong edges
+XAR1 arm_rb arm VDDA VSS pfd_inv
 XAR2 arm_r arm_rb VDDA VSS pfd_inv_out
-XCAR VSS arm_rb VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * every second edge on each side: the pfd needs longer than the shortest line delay to
 * re-arm, so a flip-flop may load only in the low phase after an edge that it skipped
