@@ -341,3 +341,13 @@ missed the 3 ps row. With VBP started at 0 V the phase error was 5.55 ps, over
 the row as well. That start gave the figures of the typical start-up in the
 sign-off run of commit 59d24c2 (441 cycles, 5.55 ps, 1.013 periods and a bias
 start of 31.7 ns).
+
+After the run
+-------------
+
+The start logic's arm_r path was made faster after this run (design
+failures, start-up at the crossed corners). In a signoff sim of the start-up
+at ff, -40 C on that change (commit ee19783) the loop locked in 577 cycles at
+1.014 periods, with a phase error of 5.74 ps, over the 3 ps row. The
+start-ups at ss, 85 C and with bcs resistors and capacitors still did not
+lock (0.664 and 0.372 periods). The other jobs were not rerun.

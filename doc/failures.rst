@@ -616,9 +616,10 @@ Start-up at the crossed corners (open)
    ff, -40 C (70 ps before), and with the line at 0.57 and 1.01 to 1.06
    periods at slow, at typical and at fast. With it the start-up at ff,
    -40 C locked in 577 cycles at 1.014 periods, with a phase error of
-   5.74 ps, over the 3 ps row (signoff sim of the crossing), and the
-   start-up and ready benches at slow, typical and fast printed the
-   figures of the sign-off run of commit 59d24c2 (signoff sims).
+   5.74 ps, over the 3 ps row (signoff sim of the crossing). The start-up
+   and ready benches at typical and fast printed the figures of the
+   sign-off run of commit 59d24c2, and at slow the start-up still did not
+   lock (0.569 periods, 179.8 ps; signoff sims).
 
    With typical transistors and bcs resistors and capacitors the start-up
    still does not lock with this fix (0.372 periods, 261.49 ps, VCTRL at
