@@ -47,7 +47,7 @@ stage_fastest (project row) read 28.3 and 32.9 ps at slow, -40 C and 85 C (limit
 
 The fine bench starts the loop near lock and counts its taps only while the line is within 6.5 ps of one period. In this run the line stood 8.29 ps from one period at typical, so the fine figures come from an earlier run: in a signoff sim of commit 900d19a's fine line at typical the step was 13.00 ps, the trimmed span error 0.50 ps, the span trim step 1.86 ps with a reach of 13.4 ps, and the offset trim reach 12.4 ps. At slow the slices do not run, and the loop does not lock from a cold start. Every row not met stands in `signoff/pending`.
 
-The crossings of the specification's ranges ran once, outside CI, in `make crossed` on commit afb0cdb. The start-up locked at typical transistors at 1.08 V and at 1.32 V, with wcs resistors and capacitors, with the ramp paused at 0.9 V and with VBP started at 0 V, and did not lock at ss, 85 C, at ff, -40 C, with bcs resistors and capacitors or with VBP started at VDDA. Only the crossing with wcs resistors and capacitors met every row it ran. The figures are in Crossed corners. Hand runs at slow trace the slow corner's missing lock to the PFD's flip-flops, which work only over part of the converters' duty range there (design failures, PFD flip-flops outside their clock duty window at slow).
+The crossings of the specification's ranges ran once, outside CI, in `make crossed` on commit afb0cdb. The start-up locked at typical transistors at 1.08 V and at 1.32 V, with wcs resistors and capacitors, with the ramp paused at 0.9 V and with VBP started at 0 V, and did not lock at ss, 85 C, at ff, -40 C, with bcs resistors and capacitors or with VBP started at VDDA. After a change to the start logic's arming path (commit ee19783) the start-up at ff, -40 C locked, with 5.74 ps of phase error (signoff sim). Only the crossing with wcs resistors and capacitors met every row it ran. The figures are in Crossed corners. Hand runs at slow trace the slow corner's missing lock to the PFD's flip-flops, which work only over part of the converters' duty range there (design failures, PFD flip-flops outside their clock duty window at slow).
 
 ## Time
 
