@@ -629,7 +629,12 @@ Start-up at the crossed corners (open)
    that its toggle had marked to skip (at 64.07 ns, 97 ps after the reset
    that followed its first firing), and from then on it fired about 580 ps
    before the feedback side, so UP won and VCTRL stalled near 1.10 V. The
-   cause of the extra firing is not shown. The start-ups at ss, 85 C and
+   cause of the extra firing is not shown. With the NMOS of the flip-flop's
+   x inverter at 0.8 um in place of 0.3 um, so that a short reset leaves it
+   switched, the extra firing at 64.07 ns was gone, but from 65 ns on the
+   reference side again fired about 580 ps ahead on every comparison, each
+   time on a P0 edge that arrived during the reset, and VCTRL stood at
+   1.100 V at 130 ns (hand run). That change was not kept. The start-ups at ss, 85 C and
    with VBP started at VDDA were not rerun. Open.
 
 Current-mode coarse line
