@@ -434,7 +434,7 @@ whose covering run does not pass yet; ``signoff/pending`` holds the rows.
        while P is high for 43 to 61 % of the period, and the converters'
        duty cycle runs from 46 % at the clamp to 61 % near lock.
      - high
-     - None yet. Eight changes to the flip-flops and their clocks were tried
+     - None yet. Nine changes to the flip-flops and their clocks were tried
        (design failures, PFD flip-flops outside their clock duty window at
        slow).
      - startup and convert at slow (open)

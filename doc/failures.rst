@@ -562,7 +562,9 @@ PFD flip-flops outside their clock duty window at slow (open)
    signoff sim showed later in its 196 ns was not simulated in this run.
 
    Tried in the toggle bench at slow, with P's high time swept from 150 to
-   270 ps, and in a bench of the PFD alone with P0, P1 and P8 from pulse
+   270 ps (the skew bench at slow, signoff sim of commit f3223dd, read P
+   high for 51.0 to 53.7 % of the period at the clamp and 55.4 % on P0 to
+   62.8 % on P8 near lock), and in a bench of the PFD alone with P0, P1 and P8 from pulse
    sources through converter drivers:
 
    1. x pull-up, y discharge and Q pull-up at 2 um, clock driver at
@@ -585,6 +587,22 @@ PFD flip-flops outside their clock duty window at slow (open)
       output's low level stayed at 0.1 to 0.5 V).
    8. D taken from Q through two small inverters, with and without the
       larger devices of 1 and 2: no wider window.
+   9. A four-gate clock lag (a lag inverter, an ordinary inverter, a clock
+      inverter and an output inverter) on all three clocks and on arm_r,
+      and toggles with D taken from their own Q two inverters late, x
+      pull-up 1.5 um, y precharge 2 um, y discharge 1.5 um and Q pull-up
+      1.5 um. In the toggle bench the window at slow widened to 37.9 to
+      63.6 %, and in the PFD alone with pulse sources the right edges were
+      paired for P high 40 to 62 % of the period and lines of 0.18 to 1.05
+      periods at every corner, except a first comparison one period off at
+      fast with a 1.1-period line. The guard no longer tripped at slow up
+      to 1.35 periods, nor at typical below 1.3. In signoff sims of the
+      start-up the slow corner still stayed at the clamp (0.569 periods,
+      179.7 ps, VCTRL 1.078 V), typical missed its lock criterion
+      (1.022 periods, 9.35 ps of phase error, no lock time), and fast locked
+      in 240 cycles with 0.97 ps. It was not kept, because typical lost its
+      lock and the guard its threshold. Why slow still failed was not
+      shown.
 
    The PFD needs a clocking scheme that does not depend on P's duty cycle
    at slow, where a gate takes about 60 ps. Open.
