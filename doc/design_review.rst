@@ -432,7 +432,7 @@ whose covering run does not pass yet; ``signoff/pending`` holds the rows.
    * - 44
      - At ss, 1.08 V, -40 C the PFD's single-phase flip-flops toggle only
        while P is high for 43 to 61 % of the period, and the converters'
-       duty cycle runs from 46 % at the clamp to 61 % near lock.
+       duty cycle runs from 46 % at the clamp to 61 to 63 % near lock.
      - high
      - None yet. Nine changes to the flip-flops and their clocks were tried
        (design failures, PFD flip-flops outside their clock duty window at
