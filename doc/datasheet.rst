@@ -129,7 +129,7 @@ Limitations
   VCTRL from 0.579 V to 0.003 V and the line stops (signoff sim of commit
   f776583). At slow the PFD's flip-flops toggle only while P is high for
   43 to 61 % of the period, and the converters' duty cycle runs from 46 %
-  at the clamp to 61 to 63 % near lock (hand runs), so the start pairs the wrong
+  at the clamp to 61 to 63 % near lock (hand runs and the skew bench), so the start pairs the wrong
   edges and near lock the PFD does not fire.
 - In the conversion bench the line strays from one period during the sweep
   by more than the sweep's 6.5 ps step, up to 14.3 ps at typical and

@@ -535,7 +535,8 @@ PFD flip-flops outside their clock duty window at slow (open)
    precharges y. Above, the low phase is too short for x to charge through
    its two stacked 1 um PMOS. The converters' duty cycle at slow moves with
    the line current, from about 46 % (P0) and 50 % (P8) at the V-to-I's
-   clamp to 58 to 61 to 63 % near lock.
+   clamp to 58 to 61 % near lock in the benches of the whole loop, and to
+   62.8 % on P8 in the skew bench.
 
    At the clamp: the start-up bench at slow (signoff sim of commit afb0cdb)
    read the sign-off figures, 0.574 periods, 177.65 ps and VCTRL at
