@@ -21,18 +21,18 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 59d24c2 on 2026-12-22 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF OPEN, with every failing row on the pending list. The runs of commits 20109cd and 5e8cbba printed the same figures, except in the conversion bench, which left the sampler unsupplied before commit f776583. In the run of 59d24c2 the conversion bench's line stood up to 14.3 ps from one period during the sweep at typical and 8.14 ps at fast, over the bench's 6.5 ps, and at slow the loop drove VCTRL from 0.579 V to 0.003 V and the line stopped, so no corner gave a code figure; signoff sims of commit f776583, one corner each, printed the same. Decoded by hand regardless of the line, the fast record of those sims holds all 32 codes with no backstep, and the typical record 31, without code 31 at the period wrap, and two words with a second boundary there. The skew bench at slow gave no aggregate figure. The commits after 59d24c2 change only comments, the decks test's code, the README and the pending list's ci_time reason. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 60d3d5e on 2026-12-22 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF OPEN, with every failing row on the pending list. In the conversion bench the line stood up to 14.2 ps from one period during the sweep at typical and 7.67 ps at fast, over the bench's 6.5 ps, and at slow the loop drove VCTRL from 0.579 V to 0.003 V and the line stopped, so no corner gave a code figure. Decoded by hand regardless of the line, the fast record of the signoff sims of commit f776583 holds all 32 codes with no backstep, and the typical record 31, without code 31 at the period wrap, and two words with a second boundary there. The skew bench at slow gave no aggregate figure, because its search reached only 1.219 periods for the long point. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| codes_typical, distinct codes over the sweep | at least 32 | no value (line 14.3 ps from one period) | | |
-| monotonic, backsteps | 0 | no value (line 14.3 ps from one period) | no value (line stopped) | no value (line 8.14 ps from one period) |
+| codes_typical, distinct codes over the sweep | at least 32 | no value (line 14.2 ps from one period) | | |
+| monotonic, backsteps | 0 | no value (line 14.2 ps from one period) | no value (line stopped) | no value (line 7.67 ps from one period) |
 | power, mW | at most 6 | 7.10 | | |
-| fine_step_mean, ps | 11.05 to 14.95 | no value (line 8.29 ps from one period) | no value (14.8 ps) | no value (9.12 ps) |
+| fine_step_mean, ps | 11.05 to 14.95 | no value (line 8.28 ps from one period) | no value (178.6 ps) | no value (9.08 ps) |
 | span_trimmed, ps | at most 1.5 | no value | no value | no value |
 | lock_time, cycles | at most 600 | 441 | no lock | 294 |
-| phase_error, ps | at most 3 | 5.55 | 177.7 | under 3, not resolved at the bench's 20 ps step |
-| fundamental_lock, periods | 0.95 to 1.05 | 1.013 | 0.574 | 1.001 |
+| phase_error, ps | at most 3 | 5.55 | 179.8 | 0.08, not resolved at the bench's 20 ps step |
+| fundamental_lock, periods | 0.95 to 1.05 | 1.013 | 0.569 | 1.000 |
 | bias_start, ns | at most 250 | 31.7 | 46.6 | 25.2 |
 | amplifier_stability, degrees (worst loop) | at least 60 | 63.8 | 67.3 | 65.9 |
 | start_count (project row), starts per ramp | 1 | 1 | 1 | 1 |
@@ -45,13 +45,13 @@ The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run`
 
 stage_fastest (project row) read 28.3 and 32.9 ps at slow, -40 C and 85 C (limit 40 ps), and ready_phase (project row) 125.3 mV at worst over the six phases (limit 20 mV). trim_covers_mismatch gave no value in any of the 20 slow samples.
 
-The fine bench starts the loop near lock and counts its taps only while the line is within 6.5 ps of one period. In this run the line stood 8.29 ps from one period at typical, so the fine figures come from an earlier run: in a signoff sim of commit 900d19a's fine line at typical the step was 13.00 ps, the trimmed span error 0.50 ps, the span trim step 1.86 ps with a reach of 13.4 ps, and the offset trim reach 12.4 ps. At slow the slices do not run, and the loop does not lock from a cold start. Every row not met stands in `signoff/pending`.
+The fine bench starts the loop near lock and counts its taps only while the line is within 6.5 ps of one period. In this run the line stood 8.28 ps from one period at typical, so the fine figures come from an earlier run: in a signoff sim of commit 900d19a's fine line at typical the step was 13.00 ps, the trimmed span error 0.50 ps, the span trim step 1.86 ps with a reach of 13.4 ps, and the offset trim reach 12.4 ps. At slow the loop does not lock from a cold start, and started near lock it does not hold the line. Every row not met stands in `signoff/pending`.
 
 The crossings of the specification's ranges ran once, outside CI, in `make crossed` on commit afb0cdb. The start-up locked at typical transistors at 1.08 V and at 1.32 V, with wcs resistors and capacitors, with the ramp paused at 0.9 V and with VBP started at 0 V, and did not lock at ss, 85 C, at ff, -40 C, with bcs resistors and capacitors or with VBP started at VDDA. After a change to the start logic's arming path (commit ee19783) the start-up at ff, -40 C locked, with 5.74 ps of phase error (signoff sim). Only the crossing with wcs resistors and capacitors met every row it ran. The figures are in Crossed corners. Hand runs at slow trace the slow corner's missing lock to the PFD's flip-flops, which work only over part of the converters' duty range there (design failures, PFD flip-flops outside their clock duty window at slow).
 
 ## Time
 
-The sign-off run of commit 59d24c2 (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores, nothing else running) took 1,141 s (19.0 minutes) of wall time and 6,302 s (105 CPU-minutes) of user time. Summed over each bench's runs from the run folders' file times, the fine bench took 2,129 s (3 corners and 20 slow samples), convert 2,005 s, startup 720 s, skew 579 s, ready 475 s (18 runs), power 183 s, stage 74 s and stability 46 s; the tests took 64 s. That is inside the plan's 300 CPU-minutes and 60 minutes of wall time and the specification's aim of 30 minutes. The same circuits took 3,271 s of wall time and 18,840 s of user time in the sign-off run of commit 5e8cbba, 2,997 s in CI's own run of commit 5106f9d and 1,333 s in CI's own run of commit c0261ce, so the time depends on the machine.
+The sign-off run of commit 60d3d5e (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores, nothing else running) took 1,765 s (29.4 minutes) of wall time and 9,782 s (163 CPU-minutes) of user time. Summed over each bench's runs from the run folders' file times, the fine bench took 3,261 s (3 corners and 20 slow samples), convert 3,168 s, startup 1,107 s, skew 966 s, ready 736 s (18 runs), power 233 s, stage 117 s and stability 66 s; the tests took 84 s. That is inside the plan's 300 CPU-minutes and 60 minutes of wall time and, by 35 s, the specification's aim of 30 minutes. The run of commit 59d24c2 took 1,141 s of wall time and 6,302 s of user time on the same circuits apart from one PFD device and one gate load, with every bench about 1.5 times faster, the run of commit 5e8cbba 3,271 s and 18,840 s, CI's own run of commit 5106f9d 2,997 s and CI's own run of commit c0261ce 1,333 s, so the time depends on the machine.
 
 ## Tools
 
