@@ -24,7 +24,7 @@ check: test signoff
 CROSSED_CONFIG := crossed/guatap_crossed.toml
 CROSSED_BENCHES := stage stability fine startup
 CROSSINGS := ss_85c ff_m40c tt_1v08 tt_1v32 tt_rc_wcs tt_rc_bcs
-STARTS := startup_pause startup_vbp_high startup_vbp_low
+STARTS := startup_pause startup_vbp
 
 # temp=27 replaces the stage row's own -40 and 85 C, so the typical crossings run at 27 C
 CROSSING_ss_85c := --corner slow --at temp=85

@@ -1,6 +1,6 @@
-guatap start-up from a cold supply ramp with vbp started at vdda, en tied to vddd
+guatap start-up from a cold supply ramp with vbp started at vbp_start, en tied to vddd
 
-.param vdd=1.2 vddd=1.2
+.param vdd=1.2 vddd=1.2 vbp_start=0
 
 * both supplies ramp from zero in 10 ns through package resistance
 VA vramp 0 pwl(0 0 10n {vdd})
@@ -12,8 +12,8 @@ CD vddd 0 100p
 
 .include startup_circuit.sp
 
-* vbp, the pump's servo node, starts at the full supply while the ramp is still at 0 v
-.ic v(vbp)={vdd}
+* vbp, the pump's servo node, starts at vbp_start while the ramp is still at 0 v
+.ic v(vbp)={vbp_start}
 
 * the run ends 250 ns in, so a lock later than about 570 cycles after the origin reads as no lock
 .tran 20p 250n

@@ -73,7 +73,7 @@ The project needs these tools, as installed on the build machine: ngspice 45 wit
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: `bias`, `pfd` (with the start logic), `cp`, `cp_amp`, `vcdl`, `fine_line`, `sampler`, and the top level `tdc` |
-| `bench/` | ngspice benches: `convert`, `startup`, `fine` (with its generated trim schedule `fine_trims.sp`), `power`, `stability`, `ready`, `stage`, `skew`, `converter`, and the start-up variants `startup_pause`, `startup_vbp_high` and `startup_vbp_low`, which share `startup_circuit.sp` with `startup` |
+| `bench/` | ngspice benches: `convert`, `startup`, `fine` (with its generated trim schedule `fine_trims.sp`), `power`, `stability`, `ready`, `stage`, `skew`, `converter`, and the start-up variants `startup_pause` and `startup_vbp` (VBP started at VDDA or at 0 V), which share `startup_circuit.sp` with `startup` |
 | `guatap/` | measurement scripts run after the benches (`convert`, `startup`, `fine`, `skew`), the fine bench's schedule generator `trims`, the waveform reader they share, and `decks`, which lists each bench deck expanded and names any node in braces |
 | `tests/` | pytest tests of the measurement scripts and of the bench decks' expansion, inputs in `tests/cases/` (among them a deliberate test bug for the conversion bench); planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
