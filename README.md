@@ -21,7 +21,7 @@ guatap is the time-to-digital converter of a 2.4 GHz all-digital PLL on IHP SG13
 
 ## Results
 
-The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit 60d3d5e on 2026-12-22 (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF OPEN, with every failing row on the pending list. In the conversion bench the line stood up to 14.2 ps from one period during the sweep at typical and 7.67 ps at fast, over the bench's 6.5 ps, and at slow the loop drove VCTRL from 0.579 V to 0.003 V and the line stopped, so no corner gave a code figure. Decoded by hand regardless of the line, the fast record of the signoff sims of commit f776583 holds all 32 codes with no backstep, and the typical record 31, without code 31 at the period wrap, and two words with a second boundary there. The skew bench at slow gave no aggregate figure, because its search reached only 1.219 periods for the long point. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
+The figures below come from the `signoff run signoff/guatap.toml` that `.ci/run` started in a fresh clone of commit ec5b2be on 2026-12-22 (the run of commit 60d3d5e printed the same figures) (schematic transistors, no block drawn, ngspice 45 with KLU, reltol 1e-3); it ended SIGNOFF OPEN, with every failing row on the pending list. In the conversion bench the line stood up to 14.2 ps from one period during the sweep at typical and 7.67 ps at fast, over the bench's 6.5 ps, and at slow the loop drove VCTRL from 0.579 V to 0.003 V and the line stopped, so no corner gave a code figure. Decoded by hand regardless of the line, the fast record of the signoff sims of commit f776583 holds all 32 codes with no backstep, and the typical record 31, without code 31 at the period wrap, and two words with a second boundary there. The skew bench at slow gave no aggregate figure, because its search reached only 1.219 periods for the long point. The model and the calibration logic are not built, so their rows have no figure. "No value" marks a run whose bench printed no figure, with the reason in the pending list.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ The crossings of the specification's ranges ran once, outside CI, in `make cross
 
 ## Time
 
-The sign-off run of commit 60d3d5e (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores, nothing else running) took 1,765 s (29.4 minutes) of wall time and 9,782 s (163 CPU-minutes) of user time. Summed over each bench's runs from the run folders' file times, the fine bench took 3,261 s (3 corners and 20 slow samples), convert 3,168 s, startup 1,107 s, skew 966 s, ready 736 s (18 runs), power 233 s, stage 117 s and stability 66 s; the tests took 84 s. That is inside the plan's 300 CPU-minutes and 60 minutes of wall time and, by 35 s, the specification's aim of 30 minutes. The run of commit 59d24c2 took 1,141 s of wall time and 6,302 s of user time on the same circuits apart from one PFD device and one gate load, with every bench about 1.5 times faster, the run of commit 5e8cbba 3,271 s and 18,840 s, CI's own run of commit 5106f9d 2,997 s and CI's own run of commit c0261ce 1,333 s, so the time depends on the machine.
+The sign-off run of commit ec5b2be (`.ci/run` in a fresh clone, `env -i` with an empty HOME and CI=true, 8 cores, nothing else running) took 1,857 s (30.9 minutes) of wall time and 10,390 s (173 CPU-minutes) of user time. Summed over each bench's runs from the run folders' file times, the fine bench took 3,554 s (3 corners and 20 slow samples), convert 3,334 s, startup 1,188 s, skew 991 s, ready 746 s (18 runs), power 253 s, stage 122 s and stability 77 s; the tests took 84 s. That is inside the plan's 300 CPU-minutes and 60 minutes of wall time, but 57 s over the specification's aim of 30 minutes, which stays unmet. The run of commit 60d3d5e, on the same circuits, took 1,765 s and 9,782 s. The run of commit 59d24c2 took 1,141 s of wall time and 6,302 s of user time on the same circuits apart from one PFD device and one gate load, with every bench about 1.5 times faster, the run of commit 5e8cbba 3,271 s and 18,840 s, CI's own run of commit 5106f9d 2,997 s and CI's own run of commit c0261ce 1,333 s, so the time depends on the machine.
 
 ## Tools
 
